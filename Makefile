@@ -1,0 +1,32 @@
+CORNER ?= tt
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+VVP := build/rtl/foupipe_cosim.vvp
+RTL := rtl/foupipe_align.sv tb/cosim/foupipe_cosim.sv
+
+.PHONY: all rtl sine bench unit test clean
+
+all: rtl
+
+rtl: $(VVP)
+
+$(VVP): $(RTL)
+	mkdir -p $(dir $@)
+	iverilog -g2012 -Wall -o $@ -s foupipe_cosim $(RTL)
+
+# MAIN JOB
+sine: rtl
+	signoff sim signoff/foupipe.toml sine --corner $(CORNER) --out build/sine/$(CORNER)
+	python3 tb/plot_sine.py build/sine/$(CORNER) build/sine/sine_$(CORNER).png
+
+bench: rtl
+	signoff sim signoff/foupipe.toml $(BENCH) --corner $(CORNER) --out build/bench/$(BENCH)_$(CORNER)
+
+# TESTS
+unit:
+	python3 -m pytest -q tests
+
+test: rtl unit
+	for config in $(CONFIGS); do signoff run $$config || exit 1; done
+
+clean:
+	rm -rf build

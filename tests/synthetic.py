@@ -1,0 +1,17 @@
+import numpy as np
+
+
+def write_table(path, columns):
+    names = list(columns)
+    rows = np.column_stack([columns[name] for name in names])
+    with open(path, "w") as out:
+        out.write(" ".join(names) + "\n")
+        for row in rows:
+            out.write(" ".join(f"{value:.9e}" for value in row) + "\n")
+
+
+def square(time, period, delay, vdd, high_first=False):
+    """A clock of the given period whose rising edge is at delay + k * period."""
+    phase = np.mod(time - delay, period) / period
+    high = phase < 0.5
+    return np.where(high != high_first, vdd, 0.0) if high_first else np.where(high, vdd, 0.0)

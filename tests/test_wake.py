@@ -1,0 +1,73 @@
+import numpy as np
+import pytest
+
+import wake
+from synthetic import square, write_table
+from wave import MeasureError, read_table
+
+PERIOD = 25e-9
+VDD = 1.2
+RELEASE = 106e-9
+
+
+def record(tail, stop=1450e-9, reference=240, current=-8e-6):
+    """Codes that reach `reference` after the release along tail(t) in LSB."""
+    time = np.arange(0, stop, 100e-12)
+    clock = square(time, PERIOD, 12.5e-9, VDD)
+    powerdown = np.where(time < RELEASE, VDD, 0.0)
+    code = np.zeros_like(time)
+    for edge in 12.5e-9 + PERIOD * np.arange(int(stop / PERIOD) + 1):
+        after = time >= edge + 1e-9
+        code[after] = reference + np.round(tail(edge - RELEASE)) if edge > RELEASE else 0
+    idda = np.where(time < RELEASE, current, -3e-3)
+    return {"time": time, "clock": clock, "powerdown": powerdown, "code": code, "idda": idda}
+
+
+def test_slow_tail_counts_until_it_settles():
+    # 20 LSB decaying with 400 ns is within 1 LSB after 400 ns * ln(20 / 1.5).
+    result, _ = wake.measure(240, record(lambda t: 20 * np.exp(-t / 400e-9)), VDD)
+    assert 1000 < result < 1120
+
+
+def test_fast_wake_reads_its_time():
+    result, _ = wake.measure(240, record(lambda t: 0 if t > 300e-9 else 50), VDD)
+    assert 300 < result < 330
+
+
+def test_tail_still_off_at_the_end_scores_the_full_window():
+    result, _ = wake.measure(240, record(lambda t: 5), VDD)
+    assert result == pytest.approx(1450 - 106, abs=1)
+
+
+def test_truncated_record_fails():
+    with pytest.raises(MeasureError, match="record ends"):
+        wake.measure(240, record(lambda t: 0, stop=900e-9), VDD)
+
+
+def test_power_down_current_is_a_magnitude():
+    _, current = wake.measure(240, record(lambda t: 0, current=-8e-6), VDD)
+    assert current == pytest.approx(8, rel=1e-6)
+    _, current = wake.measure(240, record(lambda t: 0, current=8e-6), VDD)
+    assert current == pytest.approx(8, rel=1e-6)
+
+
+def test_reference_needs_a_steady_code():
+    steady = record(lambda t: 0, stop=375e-9)
+    assert wake.reference_code(steady, VDD) == 240
+    wobbly = record(lambda t: 3 * (int(t / PERIOD) % 2), stop=375e-9)
+    with pytest.raises(MeasureError, match="no steady code"):
+        wake.reference_code(wobbly, VDD)
+
+
+def test_missing_column_fails(tmp_path):
+    table = record(lambda t: 0)
+    del table["powerdown"]
+    write_table(tmp_path / "wake.txt", table)
+    with pytest.raises(MeasureError, match="no column powerdown"):
+        read_table(tmp_path / "wake.txt", ["time", "clock", "powerdown", "code", "idda"])
+
+
+def test_missing_file_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    with pytest.raises(MeasureError, match="no such file"):
+        wake.run([str(tmp_path)])

@@ -1,0 +1,59 @@
+# foupipe
+
+foupipe is an 8-bit, 40 MS/s pipelined ADC hard macro for the pixel-rate readout of a VGA image sensor, on IHP SG13G2 at 1.2 V. It is SHA-less: stage 1 samples the 1 V p-p differential input on its bottom plates through one series master switch. Six pseudo-differential 1.5-bit stages and a 2-bit flash follow. Stages 1 and 2 use time-shifted correlated double sampling (CDS), so a single-ended cascoded-inverter amplifier with about 40 dB of gain does the work of an op-amp. The converter powers down during frame blanking and returns valid codes within one line-blanking interval.
+
+The technique follows J. Li and U.-K. Moon, "A 1.8-V 67-mW 10-bit 100-MS/s Pipelined ADC Using Time-Shifted CDS Technique", IEEE Journal of Solid-State Circuits, 2004 (Sections II and III).
+
+## Block diagram
+
+```
+ vinp/vinn ──► [master switch] ──► stage 1 ──► stage 2 ──► stage 3 ─► ... ─► stage 6 ──► flash
+                                   mdac_cds    mdac_cds    mdac              mdac        3 comparators
+                                   2 comp.     2 comp.     2 comp.           2 comp.
+                                      │           │           │                 │           │
+                                      └───────────┴─── decisions (15) ──────────┴───────────┘
+                                                                │
+                                            alignment and correction logic (clk) ──► code[7:0]
+
+ bias: IREF ──► vbp, vbpc, vbnc to 12 amplifiers, vx from a replica amplifier, power-down
+ clockgen: clk ──► p1, p1e, p2, p2e, p1a, p1b, held low in power-down
+```
+
+| cell | file | used | function |
+|---|---|---|---|
+| amp | ip/amp.sp | 12, plus a replica in bias | NMOS common-source input with NMOS cascode, cascoded PMOS current-source load |
+| mdac_cds | ip/mdac_cds.sp | 2 | stages 1 and 2: predictive set, two main sets, C1, series master switch |
+| mdac | ip/mdac.sp | 4 | stages 3 to 6, float sampling |
+| comparator | ip/comparator.sp | 15 | capacitively coupled StrongARM with SR latch, threshold by capacitor ratio |
+| bias | ip/bias.sp | 1 | mirrors IREF, cascode biases, VX, power-down |
+| clockgen | ip/clockgen.sp | 1 | non-overlapping phases, early phases, half-rate select, power-down gating |
+| foupipe | ip/foupipe.sp | top | connects the blocks |
+| foupipe_align | rtl/foupipe_align.sv | logic | lines up the decisions and adds the overlapping bits |
+
+## Results
+
+RESULTS_TABLE
+
+## Use
+
+Two commands do all the set-up and run everything:
+
+```
+make sine            # the whole converter converts a 32-sample sine at tt (CORNER=ss_cold and so on)
+make test            # unit tests, then signoff run on every configuration in signoff/
+```
+
+`make sine` prints the 32 codes, the code error after a gain and offset fit and the power, and writes `build/sine/sine_tt.png` (codes against the ideal quantizer). `make bench BENCH=NAME CORNER=tt` runs one bench at one corner.
+
+The project needs ngspice 45 with XSPICE and d_cosim, Icarus Verilog, Python 3 with NumPy (pytest and matplotlib are installed by `.ci/run`), the IHP SG13G2 PDK under `$PDK_ROOT`, and `signoff`, the sign-off tool of this design flow (`signoff help`). `signoff run signoff/foupipe.toml` judges every row of the specification. Only a run that ends with SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed, with its reason, in `signoff/pending`.
+
+## Layout of the project
+
+| folder | contents |
+|---|---|
+| ip/ | one SPICE subcircuit a block, and the top level |
+| rtl/ | synthesisable SystemVerilog |
+| tb/ | ngspice benches, their post scripts in tb/post, the d_cosim wrapper in tb/cosim |
+| signoff/ | the locked limits, the configuration and the pending list |
+| doc/ | the design review table, design notes and failure notes |
+| tests/ | unit tests of the measurement code; tests/cases for inputs written here, tests/fixtures for inputs from elsewhere, tests/faults for planted faults |

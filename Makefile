@@ -3,7 +3,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 VVP := build/rtl/foupipe_cosim.vvp
 RTL := rtl/foupipe_align.sv tb/cosim/foupipe_cosim.sv
 
-.PHONY: all rtl sine bench unit test clean
+.PHONY: all rtl sine bench ramp-peaks unit test clean
 
 all: rtl
 
@@ -20,6 +20,12 @@ sine: rtl
 
 bench: rtl
 	signoff sim signoff/foupipe.toml $(BENCH) --corner $(CORNER) --out build/bench/$(BENCH)_$(CORNER)
+
+# RECORDED RUNS
+# The ramp bench stays out of signoff/, where every configuration runs in CI.
+ramp-peaks: CORNER = ss_cold
+ramp-peaks: rtl
+	signoff sim tb/ramp_peaks.toml ramp_peaks --corner $(CORNER) --out build/peaks/sim -j 1
 
 # TESTS
 unit:

@@ -81,8 +81,16 @@ XMD1N2 d1b d1a vss vss sg13_lv_nmos w=0.3u l=0.23u ng=1
 XMD1P2 d1b d1a vddd vddd sg13_lv_pmos w=0.6u l=0.23u ng=1
 XMD1N3 d1c d1b vss vss sg13_lv_nmos w=0.3u l=0.23u ng=1
 XMD1P3 d1c d1b vddd vddd sg13_lv_pmos w=0.6u l=0.23u ng=1
-XMD1N4 d1 d1c vss vss sg13_lv_nmos w=0.3u l=0.23u ng=1
-XMD1P4 d1 d1c vddd vddd sg13_lv_pmos w=0.6u l=0.23u ng=1
+XMD1N4 d1d d1c vss vss sg13_lv_nmos w=0.3u l=0.23u ng=1
+XMD1P4 d1d d1c vddd vddd sg13_lv_pmos w=0.6u l=0.23u ng=1
+XMD1N5 d1e d1d vss vss sg13_lv_nmos w=0.3u l=0.23u ng=1 $ four more stages let the stage-1 master switch open first
+XMD1P5 d1e d1d vddd vddd sg13_lv_pmos w=0.6u l=0.23u ng=1
+XMD1N6 d1f d1e vss vss sg13_lv_nmos w=0.3u l=0.23u ng=1
+XMD1P6 d1f d1e vddd vddd sg13_lv_pmos w=0.6u l=0.23u ng=1
+XMD1N7 d1g d1f vss vss sg13_lv_nmos w=0.3u l=0.23u ng=1
+XMD1P7 d1g d1f vddd vddd sg13_lv_pmos w=0.6u l=0.23u ng=1
+XMD1N8 d1 d1g vss vss sg13_lv_nmos w=0.3u l=0.23u ng=1
+XMD1P8 d1 d1g vddd vddd sg13_lv_pmos w=0.6u l=0.23u ng=1
 
 * FALL DELAY 2
 XMD2N1 d2a g2 vss vss sg13_lv_nmos w=0.3u l=0.26u ng=1
@@ -91,8 +99,16 @@ XMD2N2 d2b d2a vss vss sg13_lv_nmos w=0.3u l=0.26u ng=1
 XMD2P2 d2b d2a vddd vddd sg13_lv_pmos w=0.6u l=0.26u ng=1
 XMD2N3 d2c d2b vss vss sg13_lv_nmos w=0.3u l=0.26u ng=1
 XMD2P3 d2c d2b vddd vddd sg13_lv_pmos w=0.6u l=0.26u ng=1
-XMD2N4 d2 d2c vss vss sg13_lv_nmos w=0.3u l=0.26u ng=1
-XMD2P4 d2 d2c vddd vddd sg13_lv_pmos w=0.6u l=0.26u ng=1
+XMD2N4 d2d d2c vss vss sg13_lv_nmos w=0.3u l=0.26u ng=1
+XMD2P4 d2d d2c vddd vddd sg13_lv_pmos w=0.6u l=0.26u ng=1
+XMD2N5 d2e d2d vss vss sg13_lv_nmos w=0.3u l=0.26u ng=1 $ four more stages let the stage-1 master switch open first
+XMD2P5 d2e d2d vddd vddd sg13_lv_pmos w=0.6u l=0.26u ng=1
+XMD2N6 d2f d2e vss vss sg13_lv_nmos w=0.3u l=0.26u ng=1
+XMD2P6 d2f d2e vddd vddd sg13_lv_pmos w=0.6u l=0.26u ng=1
+XMD2N7 d2g d2f vss vss sg13_lv_nmos w=0.3u l=0.26u ng=1
+XMD2P7 d2g d2f vddd vddd sg13_lv_pmos w=0.6u l=0.26u ng=1
+XMD2N8 d2 d2g vss vss sg13_lv_nmos w=0.3u l=0.26u ng=1
+XMD2P8 d2 d2g vddd vddd sg13_lv_pmos w=0.6u l=0.26u ng=1
 
 * LATE PHASE 1
 XML1NA l1b g1 vss vss sg13_lv_nmos w=3u l=0.13u ng=2 $ drives p1, p1a and p1b output stages

@@ -1,0 +1,345 @@
+loop: phase margin of the MDAC amplifier loops, broken by voltage and current injection
+
+* sel picks the replica under test, sign is -1 for differential and 1 for common-mode injection,
+* and kv or ki selects the voltage or the current run.
+.param sel=1 sign=-1 code=1 kv=1 ki=0
+* Floating plates in the loads need a DC path, or the operating point fails.
+.option rshunt=1e9
+
+* SUPPLIES AND REFERENCES
+vdda vdda 0 {vdd}
+vddd vddd 0 {vdd}
+vrefp_source vrefp_source 0 0.80
+rrefp vrefp_source vrefp 10
+crefp vrefp 0 1n
+vrefn_source vrefn_source 0 0.30
+rrefn vrefn_source vrefn 10
+crefn vrefn 0 1n
+vcm_source vcm 0 0.55
+
+* BIAS
+iref_source 0 iref 10u
+riref iref 0 10meg
+ciref iref 0 1p
+vpd pd 0 0
+xbias iref pd vbp vbpc vbnc vx vdda 0 bias
+
+* DAC CODE
+* code=1 sends the p bottom plates to vrefp and the n ones to vrefn, code=0 shorts them together.
+vup up 0 {vdd*code}
+vup_bar up_bar 0 {vdd*(1-code)}
+vdown down 0 0
+vdown_bar down_bar 0 {vdd}
+vzero zero 0 {vdd*(1-code)}
+vzero_bar zero_bar 0 {vdd*code}
+
+* PREDICTIVE REPLICA
+* The predictive set of mdac_cds with its amplifier output brought out as aout. Switch sizes,
+* capacitors and wire loads follow the cell, off switches included for their junctions. A 1 MH
+* inductor sets the amplifier input at its trip point and is open from 100 kHz up.
+.subckt predictive_replica aout_p aout_n out_p out_n up up_bar down down_bar zero zero_bar vrefp vrefn vx vcm vbp vbpc vbnc vdda vddd vss
+XAP gate_p aout_p vbp vbpc vbnc vdda vss amp
+LDCP aout_p gate_p 1meg
+XCFP top_p botf_p cap_cmim w=10u l=10u
+XCSP top_p bots_p cap_cmim w=10u l=10u
+XC1P gate_p c1_p cap_cmim w=10u l=10u
+XSFPN botf_p vddd out_p vss sg13_lv_nmos w=4u l=0.13u ng=1
+XSFPP botf_p vss out_p vdda sg13_lv_pmos w=8u l=0.13u ng=2
+XSGPN top_p vddd gate_p vss sg13_lv_nmos w=2u l=0.13u ng=1
+XSGPP top_p vss gate_p vdda sg13_lv_pmos w=4u l=0.13u ng=2
+XSC1PN c1_p vddd vx vss sg13_lv_nmos w=2u l=0.13u ng=1
+XSC1PP c1_p vss vx vdda sg13_lv_pmos w=4u l=0.13u ng=2
+XSRPP bots_p up_bar vrefp vdda sg13_lv_pmos w=4u l=0.13u ng=1
+XSRNP bots_p down vrefn vss sg13_lv_nmos w=2u l=0.13u ng=1
+XSIFPN vcm vss botf_p vss sg13_lv_nmos w=6u l=0.13u ng=1
+XSIFPP vcm vddd botf_p vdda sg13_lv_pmos w=12u l=0.13u ng=2
+XSISPN vcm vss bots_p vss sg13_lv_nmos w=6u l=0.13u ng=1
+XSISPP vcm vddd bots_p vdda sg13_lv_pmos w=12u l=0.13u ng=2
+XSTPN top_p vss vx vss sg13_lv_nmos w=2u l=0.13u ng=1
+XSTPP top_p vddd vx vdda sg13_lv_pmos w=4u l=0.13u ng=2
+XSMAPN vx vss c1_p vss sg13_lv_nmos w=2u l=0.13u ng=1
+XSMAPP vx vddd c1_p vdda sg13_lv_pmos w=4u l=0.13u ng=2
+XSMBPN vx vss c1_p vss sg13_lv_nmos w=2u l=0.13u ng=1
+XSMBPP vx vddd c1_p vdda sg13_lv_pmos w=4u l=0.13u ng=2
+XSOAPN vx vss out_p vss sg13_lv_nmos w=4u l=0.13u ng=1
+XSOAPP vx vddd out_p vdda sg13_lv_pmos w=8u l=0.13u ng=2
+XSOBPN vx vss out_p vss sg13_lv_nmos w=4u l=0.13u ng=1
+XSOBPP vx vddd out_p vdda sg13_lv_pmos w=8u l=0.13u ng=2
+XWGATEP gate_p vss cparasitic c=5f
+XWC1P c1_p vss cparasitic c=3f
+XWTOPP top_p vss cparasitic c=3f
+XWOUTP out_p vss cparasitic c=10f
+XAN gate_n aout_n vbp vbpc vbnc vdda vss amp
+LDCN aout_n gate_n 1meg
+XCFN top_n botf_n cap_cmim w=10u l=10u
+XCSN top_n bots_n cap_cmim w=10u l=10u
+XC1N gate_n c1_n cap_cmim w=10u l=10u
+XSFNN botf_n vddd out_n vss sg13_lv_nmos w=4u l=0.13u ng=1
+XSFNP botf_n vss out_n vdda sg13_lv_pmos w=8u l=0.13u ng=2
+XSGNN top_n vddd gate_n vss sg13_lv_nmos w=2u l=0.13u ng=1
+XSGNP top_n vss gate_n vdda sg13_lv_pmos w=4u l=0.13u ng=2
+XSC1NN c1_n vddd vx vss sg13_lv_nmos w=2u l=0.13u ng=1
+XSC1NP c1_n vss vx vdda sg13_lv_pmos w=4u l=0.13u ng=2
+XSRPN bots_n down_bar vrefp vdda sg13_lv_pmos w=4u l=0.13u ng=1
+XSRNN bots_n up vrefn vss sg13_lv_nmos w=2u l=0.13u ng=1
+XSIFNN vcm vss botf_n vss sg13_lv_nmos w=6u l=0.13u ng=1
+XSIFNP vcm vddd botf_n vdda sg13_lv_pmos w=12u l=0.13u ng=2
+XSISNN vcm vss bots_n vss sg13_lv_nmos w=6u l=0.13u ng=1
+XSISNP vcm vddd bots_n vdda sg13_lv_pmos w=12u l=0.13u ng=2
+XSTNN top_n vss vx vss sg13_lv_nmos w=2u l=0.13u ng=1
+XSTNP top_n vddd vx vdda sg13_lv_pmos w=4u l=0.13u ng=2
+XSMANN vx vss c1_n vss sg13_lv_nmos w=2u l=0.13u ng=1
+XSMANP vx vddd c1_n vdda sg13_lv_pmos w=4u l=0.13u ng=2
+XSMBNN vx vss c1_n vss sg13_lv_nmos w=2u l=0.13u ng=1
+XSMBNP vx vddd c1_n vdda sg13_lv_pmos w=4u l=0.13u ng=2
+XSOANN vx vss out_n vss sg13_lv_nmos w=4u l=0.13u ng=1
+XSOANP vx vddd out_n vdda sg13_lv_pmos w=8u l=0.13u ng=2
+XSOBNN vx vss out_n vss sg13_lv_nmos w=4u l=0.13u ng=1
+XSOBNP vx vddd out_n vdda sg13_lv_pmos w=8u l=0.13u ng=2
+XWGATEN gate_n vss cparasitic c=5f
+XWC1N c1_n vss cparasitic c=3f
+XWTOPN top_n vss cparasitic c=3f
+XWOUTN out_n vss cparasitic c=10f
+XSZN bots_p zero bots_n vss sg13_lv_nmos w=2u l=0.13u ng=1
+XSZP bots_p zero_bar bots_n vdda sg13_lv_pmos w=4u l=0.13u ng=2
+.ends
+
+* MAIN REPLICA
+* A main set of mdac_cds, amplifying through C1.
+.subckt main_replica aout_p aout_n out_p out_n up up_bar down down_bar zero zero_bar vrefp vrefn vx vcm vbp vbpc vbnc vdda vddd vss
+XAP gate_p aout_p vbp vbpc vbnc vdda vss amp
+LDCP aout_p gate_p 1meg
+LDCC1P c1_p vx 1meg
+XCFP top_p botf_p cap_cmim w=10u l=10u
+XCSP top_p bots_p cap_cmim w=10u l=10u
+XC1P gate_p c1_p cap_cmim w=10u l=10u
+XSFPN botf_p vddd out_p vss sg13_lv_nmos w=4u l=0.13u ng=1
+XSFPP botf_p vss out_p vdda sg13_lv_pmos w=8u l=0.13u ng=2
+XSGPN top_p vddd c1_p vss sg13_lv_nmos w=2u l=0.13u ng=1
+XSGPP top_p vss c1_p vdda sg13_lv_pmos w=4u l=0.13u ng=2
+XSRPP bots_p up_bar vrefp vdda sg13_lv_pmos w=4u l=0.13u ng=1
+XSRNP bots_p down vrefn vss sg13_lv_nmos w=2u l=0.13u ng=1
+XSC1PN c1_p vss vx vss sg13_lv_nmos w=2u l=0.13u ng=1
+XSC1PP c1_p vddd vx vdda sg13_lv_pmos w=4u l=0.13u ng=2
+XSIFPN vcm vss botf_p vss sg13_lv_nmos w=6u l=0.13u ng=1
+XSIFPP vcm vddd botf_p vdda sg13_lv_pmos w=12u l=0.13u ng=2
+XSISPN vcm vss bots_p vss sg13_lv_nmos w=6u l=0.13u ng=1
+XSISPP vcm vddd bots_p vdda sg13_lv_pmos w=12u l=0.13u ng=2
+XSTPN top_p vss vx vss sg13_lv_nmos w=2u l=0.13u ng=1
+XSTPP top_p vddd vx vdda sg13_lv_pmos w=4u l=0.13u ng=2
+XSPGPN vx vss gate_p vss sg13_lv_nmos w=2u l=0.13u ng=1
+XSPGPP vx vddd gate_p vdda sg13_lv_pmos w=4u l=0.13u ng=2
+XSMBPN vx vss c1_p vss sg13_lv_nmos w=2u l=0.13u ng=1
+XSMBPP vx vddd c1_p vdda sg13_lv_pmos w=4u l=0.13u ng=2
+XSOPPN vx vss out_p vss sg13_lv_nmos w=4u l=0.13u ng=1
+XSOPPP vx vddd out_p vdda sg13_lv_pmos w=8u l=0.13u ng=2
+XSOBPN vx vss out_p vss sg13_lv_nmos w=4u l=0.13u ng=1
+XSOBPP vx vddd out_p vdda sg13_lv_pmos w=8u l=0.13u ng=2
+XWGATEP gate_p vss cparasitic c=5f
+XWC1P c1_p vss cparasitic c=3f
+XWTOPP top_p vss cparasitic c=3f
+XWOUTP out_p vss cparasitic c=10f
+XAN gate_n aout_n vbp vbpc vbnc vdda vss amp
+LDCN aout_n gate_n 1meg
+LDCC1N c1_n vx 1meg
+XCFN top_n botf_n cap_cmim w=10u l=10u
+XCSN top_n bots_n cap_cmim w=10u l=10u
+XC1N gate_n c1_n cap_cmim w=10u l=10u
+XSFNN botf_n vddd out_n vss sg13_lv_nmos w=4u l=0.13u ng=1
+XSFNP botf_n vss out_n vdda sg13_lv_pmos w=8u l=0.13u ng=2
+XSGNN top_n vddd c1_n vss sg13_lv_nmos w=2u l=0.13u ng=1
+XSGNP top_n vss c1_n vdda sg13_lv_pmos w=4u l=0.13u ng=2
+XSRPN bots_n down_bar vrefp vdda sg13_lv_pmos w=4u l=0.13u ng=1
+XSRNN bots_n up vrefn vss sg13_lv_nmos w=2u l=0.13u ng=1
+XSC1NN c1_n vss vx vss sg13_lv_nmos w=2u l=0.13u ng=1
+XSC1NP c1_n vddd vx vdda sg13_lv_pmos w=4u l=0.13u ng=2
+XSIFNN vcm vss botf_n vss sg13_lv_nmos w=6u l=0.13u ng=1
+XSIFNP vcm vddd botf_n vdda sg13_lv_pmos w=12u l=0.13u ng=2
+XSISNN vcm vss bots_n vss sg13_lv_nmos w=6u l=0.13u ng=1
+XSISNP vcm vddd bots_n vdda sg13_lv_pmos w=12u l=0.13u ng=2
+XSTNN top_n vss vx vss sg13_lv_nmos w=2u l=0.13u ng=1
+XSTNP top_n vddd vx vdda sg13_lv_pmos w=4u l=0.13u ng=2
+XSPGNN vx vss gate_n vss sg13_lv_nmos w=2u l=0.13u ng=1
+XSPGNP vx vddd gate_n vdda sg13_lv_pmos w=4u l=0.13u ng=2
+XSMBNN vx vss c1_n vss sg13_lv_nmos w=2u l=0.13u ng=1
+XSMBNP vx vddd c1_n vdda sg13_lv_pmos w=4u l=0.13u ng=2
+XSOPNN vx vss out_n vss sg13_lv_nmos w=4u l=0.13u ng=1
+XSOPNP vx vddd out_n vdda sg13_lv_pmos w=8u l=0.13u ng=2
+XSOBNN vx vss out_n vss sg13_lv_nmos w=4u l=0.13u ng=1
+XSOBNP vx vddd out_n vdda sg13_lv_pmos w=8u l=0.13u ng=2
+XWGATEN gate_n vss cparasitic c=5f
+XWC1N c1_n vss cparasitic c=3f
+XWTOPN top_n vss cparasitic c=3f
+XWOUTN out_n vss cparasitic c=10f
+XSZN bots_p zero bots_n vss sg13_lv_nmos w=2u l=0.13u ng=1
+XSZP bots_p zero_bar bots_n vdda sg13_lv_pmos w=4u l=0.13u ng=2
+.ends
+
+* PLAIN REPLICA
+* One plain stage, whose top plates are the amplifier inputs.
+.subckt plain_replica aout_p aout_n out_p out_n up up_bar down down_bar zero zero_bar vrefp vrefn vx vcm vbp vbpc vbnc vdda vddd vss
+XAP top_p aout_p vbp vbpc vbnc vdda vss amp
+LDCP aout_p top_p 1meg
+XCFP top_p botf_p cap_cmim w=8.1u l=8.1u
+XCSP top_p bots_p cap_cmim w=8.1u l=8.1u
+XSFPN botf_p vddd out_p vss sg13_lv_nmos w=4u l=0.13u ng=1
+XSFPP botf_p vss out_p vdda sg13_lv_pmos w=8u l=0.13u ng=2
+XSRPP bots_p up_bar vrefp vdda sg13_lv_pmos w=4u l=0.13u ng=1
+XSRNP bots_p down vrefn vss sg13_lv_nmos w=2u l=0.13u ng=1
+XSIFPN vcm vss botf_p vss sg13_lv_nmos w=4u l=0.13u ng=1
+XSIFPP vcm vddd botf_p vdda sg13_lv_pmos w=8u l=0.13u ng=2
+XSISPN vcm vss bots_p vss sg13_lv_nmos w=4u l=0.13u ng=1
+XSISPP vcm vddd bots_p vdda sg13_lv_pmos w=8u l=0.13u ng=2
+XSTPN top_p vss vx vss sg13_lv_nmos w=2u l=0.13u ng=1
+XSTPP top_p vddd vx vdda sg13_lv_pmos w=4u l=0.13u ng=2
+XWTOPP top_p vss cparasitic c=5f
+XWOUTP out_p vss cparasitic c=10f
+XAN top_n aout_n vbp vbpc vbnc vdda vss amp
+LDCN aout_n top_n 1meg
+XCFN top_n botf_n cap_cmim w=8.1u l=8.1u
+XCSN top_n bots_n cap_cmim w=8.1u l=8.1u
+XSFNN botf_n vddd out_n vss sg13_lv_nmos w=4u l=0.13u ng=1
+XSFNP botf_n vss out_n vdda sg13_lv_pmos w=8u l=0.13u ng=2
+XSRPN bots_n down_bar vrefp vdda sg13_lv_pmos w=4u l=0.13u ng=1
+XSRNN bots_n up vrefn vss sg13_lv_nmos w=2u l=0.13u ng=1
+XSIFNN vcm vss botf_n vss sg13_lv_nmos w=4u l=0.13u ng=1
+XSIFNP vcm vddd botf_n vdda sg13_lv_pmos w=8u l=0.13u ng=2
+XSISNN vcm vss bots_n vss sg13_lv_nmos w=4u l=0.13u ng=1
+XSISNP vcm vddd bots_n vdda sg13_lv_pmos w=8u l=0.13u ng=2
+XSTNN top_n vss vx vss sg13_lv_nmos w=2u l=0.13u ng=1
+XSTNP top_n vddd vx vdda sg13_lv_pmos w=4u l=0.13u ng=2
+XWTOPN top_n vss cparasitic c=5f
+XWOUTN out_n vss cparasitic c=10f
+XSZN bots_p zero bots_n vss sg13_lv_nmos w=2u l=0.13u ng=1
+XSZP bots_p zero_bar bots_n vdda sg13_lv_pmos w=4u l=0.13u ng=2
+.ends
+
+* STAGE-1 PREDICTIVE INTO STAGE 2 SAMPLING
+xpredictive1 ap1 an1 bp1 bn1 up up_bar down down_bar zero zero_bar
++ vrefp vrefn vx vcm vbp vbpc vbnc vdda vddd 0 predictive_replica
+vsp1 bp1 ap1 dc 0 ac {(sel==1)*kv}
+vsn1 bn1 an1 dc 0 ac {(sel==1)*kv*sign}
+isp1 0 ap1 dc 0 ac {(sel==1)*ki}
+isn1 0 an1 dc 0 ac {(sel==1)*ki*sign}
+xwp1 bp1 0 cparasitic c=15f
+xwn1 bn1 0 cparasitic c=15f
+* Stage 2 samples on its predictive set and amplifies on its main set, and its comparators sample.
+xload1 bp1 bn1 s2sp1 s2sn1 s2p1 s2n1 0 vddd vddd 0 vddd vddd vddd 0 0 0 vddd 0 0 0
++ vrefp vrefn vx vbp vbpc vbnc vdda vddd 0 mdac_cds
+xcomp1h bp1 bn1 vrefp vrefn vrefn vrefn vddd vddd 0 h1 hb1 vdda vddd 0 comparator
+xcomp1l bp1 bn1 vrefn vrefp vrefn vrefn vddd vddd 0 l1 lb1 vdda vddd 0 comparator
+
+* STAGE-1 MAIN INTO STAGE 2 SAMPLING
+xmain2 ap2 an2 bp2 bn2 up up_bar down down_bar zero zero_bar
++ vrefp vrefn vx vcm vbp vbpc vbnc vdda vddd 0 main_replica
+vsp2 bp2 ap2 dc 0 ac {(sel==2)*kv}
+vsn2 bn2 an2 dc 0 ac {(sel==2)*kv*sign}
+isp2 0 ap2 dc 0 ac {(sel==2)*ki}
+isn2 0 an2 dc 0 ac {(sel==2)*ki*sign}
+xwp2 bp2 0 cparasitic c=15f
+xwn2 bn2 0 cparasitic c=15f
+* Stage 2 samples on its main set and amplifies on its predictive set. Its comparators hold.
+xload2 bp2 bn2 s2sp2 s2sn2 s2p2 s2n2 0 vddd vddd 0 vddd 0 0 vddd vddd vddd 0 0 0 0
++ vrefp vrefn vx vbp vbpc vbnc vdda vddd 0 mdac_cds
+xcomp2h bp2 bn2 vrefp vrefn vrefn vrefn 0 0 0 h2 hb2 vdda vddd 0 comparator
+xcomp2l bp2 bn2 vrefn vrefp vrefn vrefn 0 0 0 l2 lb2 vdda vddd 0 comparator
+
+* STAGE-2 PREDICTIVE INTO STAGE 3 AMPLIFYING
+xpredictive3 ap3 an3 bp3 bn3 up up_bar down down_bar zero zero_bar
++ vrefp vrefn vx vcm vbp vbpc vbnc vdda vddd 0 predictive_replica
+vsp3 bp3 ap3 dc 0 ac {(sel==3)*kv}
+vsn3 bn3 an3 dc 0 ac {(sel==3)*kv*sign}
+isp3 0 ap3 dc 0 ac {(sel==3)*ki}
+isn3 0 an3 dc 0 ac {(sel==3)*ki*sign}
+xwp3 bp3 0 cparasitic c=15f
+xwn3 bn3 0 cparasitic c=15f
+* Nothing samples stage 2 in this phase, so only stage 3 and its comparators with open inputs load it.
+xload3 bp3 bn3 s3p3 s3n3 0 vddd vddd 0 0 0 vddd vrefp vrefn vx vbp vbpc vbnc vdda vddd 0 mdac
+xcomp3h bp3 bn3 vrefp vrefn vrefn vrefn 0 0 0 h3 hb3 vdda vddd 0 comparator
+xcomp3l bp3 bn3 vrefn vrefp vrefn vrefn 0 0 0 l3 lb3 vdda vddd 0 comparator
+
+* STAGE 6 INTO THE FLASH
+xplain4 ap4 an4 bp4 bn4 up up_bar down down_bar zero zero_bar
++ vrefp vrefn vx vcm vbp vbpc vbnc vdda vddd 0 plain_replica
+vsp4 bp4 ap4 dc 0 ac {(sel==4)*kv}
+vsn4 bn4 an4 dc 0 ac {(sel==4)*kv*sign}
+isp4 0 ap4 dc 0 ac {(sel==4)*ki}
+isn4 0 an4 dc 0 ac {(sel==4)*ki*sign}
+xwp4 bp4 0 cparasitic c=15f
+xwn4 bn4 0 cparasitic c=15f
+xflashh bp4 bn4 vrefp vrefn vrefp vrefn vddd vddd 0 fh fhb vdda vddd 0 comparator
+xflashm bp4 bn4 vrefp vrefn vrefn vrefp vddd vddd 0 fm fmb vdda vddd 0 comparator
+xflashl bp4 bn4 vrefn vrefp vrefn vrefp vddd vddd 0 fl flb vdda vddd 0 comparator
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save ap1 an1 bp1 bn1 ap2 an2 bp2 bn2 ap3 an3 bp3 bn3 ap4 an4 bp4 bn4 vsp1#branch vsn1#branch vsp2#branch vsn2#branch vsp3#branch vsn3#branch vsp4#branch vsn4#branch
+foreach replica 1 2 3 4
+  if $replica = 1
+    set case = stage1_predictive
+  end
+  if $replica = 2
+    set case = stage1_main
+  end
+  if $replica = 3
+    set case = stage2_predictive
+  end
+  if $replica = 4
+    set case = stage6_flash
+  end
+  foreach mode 1 2 3
+
+    * INJECTION MODE
+    if $mode = 1
+      set injection = differential
+      set polarity = -1
+      alterparam sign=-1
+      alterparam code=1
+    end
+    if $mode = 2
+      set injection = common
+      set polarity = 1
+      alterparam sign=1
+      alterparam code=1
+    end
+    if $mode = 3
+      set injection = common_zero
+      set polarity = 1
+      alterparam sign=1
+      alterparam code=0
+    end
+    alterparam sel=$replica
+
+    * VOLTAGE INJECTION
+    alterparam kv=1
+    alterparam ki=0
+    reset
+    ac dec 20 100k 20g
+    set voltage_plot = $curplot
+    let sign = $polarity
+    let tv = -(v(ap$replica) + sign*v(an$replica))/(v(bp$replica) + sign*v(bn$replica))
+
+    * CURRENT INJECTION
+    alterparam kv=0
+    alterparam ki=1
+    reset
+    ac dec 20 100k 20g
+    let sign = $polarity
+    let forward = -(i(vsp$replica) + sign*i(vsn$replica))
+    let back = i(vsp$replica) + sign*i(vsn$replica) + 2
+    let ti = back/forward
+
+    * RECORD
+    let tv = {$voltage_plot}.tv
+    let tv_re = real(tv)
+    let tv_im = imag(tv)
+    let ti_re = real(ti)
+    let ti_im = imag(ti)
+    wrdata loop_{$case}_{$injection}.txt tv_re tv_im ti_re ti_im
+  end
+end
+rusage totalcputime
+.endc
+.end

@@ -22,10 +22,11 @@ case, its severity, what was done and the test or run that now covers it.
      - serious
      - Common mode 0.55 V (references 0.80 and 0.30 V), output window 0.27 to
        0.83 V at ss_cold, 40 dB of gain over the window.
-     - ``tb/amp_window.sp`` at ss_cold (``make amp-window``); ``mdac1_gain``
-       ramp ending at exactly +-full scale. The per-stage peak of a
-       full-scale ramp at ss_cold is not built yet and is listed in
-       ``signoff/pending``.
+     - ``tb/amp_window.sp`` at ss_cold; ``mdac1_gain`` with its ramp ending
+       at exactly +-full scale; ``make ramp-peaks``, which records each
+       stage's peak output in a full-scale ramp at ss_cold
+       (``doc/ramp_peaks.md``). That run shows stages 3 to 6 below the
+       window, which stands in ``signoff/pending``.
    * - R2
      - The predictive phase has less time and more load than the main phase,
        and C1 copies its settling error into the main residue, 0.8% at ss_hot
@@ -49,14 +50,17 @@ case, its severity, what was done and the test or run that now covers it.
      - serious
      - Mismatch rows at the typical corner only, comparator threshold by
        bisection in one run, stage-1 offset in 6 cycles.
-     - CPU time of each bench at tt and ss_cold, and the CI time, in
-       ``doc/cpu_time.rst``.
+     - CPU time of each bench at tt and ss_cold in ``doc/cpu_time.md``. The
+       CI time is not recorded yet, because the first full run hung in the
+       earlier wake bench.
    * - R5
      - A wake bench that takes steady state from its own last codes passes a
        slow tail.
      - moderate
-     - Reference code from a pd-low run of the same deck, release mid-phase at
-       106 ns, run to 1,450 ns, full window when the last 8 codes miss.
+     - Reference code from the steady codes before power-down is asserted, in
+       the same transient (a second transient after a reset of d_cosim hung
+       ngspice), release mid-phase, 1,344 ns of record after it, full window
+       when the last 8 codes miss.
      - ``tests/test_wake.py`` (400 ns tail, truncated record).
    * - R6
      - Signed figures meet a lone max by being negative, and a signed worst hides
@@ -91,3 +95,25 @@ case, its severity, what was done and the test or run that now covers it.
      - moderate
      - Stage 6 into the flash is a replica of the ``loop`` bench.
      - ``loop`` at every corner.
+   * - S1
+     - The 32 ramp levels alternate between the two ends and the main sets
+       alternate every sample, so set A saw only negative inputs and set B
+       only positive ones. A slow reference path for code +1 in set A would
+       pass unseen.
+     - serious
+     - ``mdac1_gain`` runs the 32-level order twice, with one extra sample
+       between the passes, so that each main set receives every level. The
+       post script fails when a set and region has fewer than 4 points.
+     - ``mdac1_gain`` at every corner; ``tests/test_mdac1_gain.py``.
+   * - S2
+     - The loop bench omitted the least stable loops: the common mode at
+       code 0, where the shorted Cs bottom plates no longer load the input,
+       and stage 2 amplifying its predictive residue into the light load of
+       stage 3, which is not sampling then.
+     - serious
+     - ``loop`` has both halves in every replica, injects differentially and
+       in common mode, in common mode at code 0 too, and has a stage-2
+       predictive replica without stage 3's capacitors. It prints the least
+       margin. The case holds: the stage-2 predictive loop at code 0 is the
+       least stable one, and the row is missed at ss_cold and ss_hot.
+     - ``loop`` at every corner; the row stands in ``signoff/pending``.

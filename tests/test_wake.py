@@ -7,56 +7,67 @@ from wave import MeasureError, read_table
 
 PERIOD = 25e-9
 VDD = 1.2
-RELEASE = 106e-9
+ASLEEP = 610e-9
+RELEASE = 806e-9
 
 
-def record(tail, stop=1450e-9, reference=240, current=-8e-6):
-    """Codes that reach `reference` after the release along tail(t) in LSB."""
+def record(tail, stop=2150e-9, reference=240, current=-8e-6, before=lambda t: 0):
+    """Steady codes before power-down, then codes that reach `reference` after the release along tail(t) in LSB."""
     time = np.arange(0, stop, 100e-12)
     clock = square(time, PERIOD, 12.5e-9, VDD)
-    powerdown = np.where(time < RELEASE, VDD, 0.0)
+    powerdown = np.where((time < 5e-9) | ((time >= ASLEEP) & (time < RELEASE)), VDD, 0.0)
     code = np.zeros_like(time)
     for edge in 12.5e-9 + PERIOD * np.arange(int(stop / PERIOD) + 1):
         after = time >= edge + 1e-9
-        code[after] = reference + np.round(tail(edge - RELEASE)) if edge > RELEASE else 0
-    idda = np.where(time < RELEASE, current, -3e-3)
+        if 300e-9 < edge < ASLEEP:
+            code[after] = reference + np.round(before(edge))
+        elif edge > RELEASE:
+            code[after] = reference + np.round(tail(edge - RELEASE))
+        else:
+            code[after] = 0
+    idda = np.where((time >= ASLEEP) & (time < RELEASE), current, -3e-3)
     return {"time": time, "clock": clock, "powerdown": powerdown, "code": code, "idda": idda}
 
 
 def test_slow_tail_counts_until_it_settles():
     # 20 LSB decaying with 400 ns is within 1 LSB after 400 ns * ln(20 / 1.5).
-    result, _ = wake.measure(240, record(lambda t: 20 * np.exp(-t / 400e-9)), VDD)
+    reference, result, _ = wake.measure(record(lambda t: 20 * np.exp(-t / 400e-9)), VDD)
+    assert reference == 240
     assert 1000 < result < 1120
 
 
 def test_fast_wake_reads_its_time():
-    result, _ = wake.measure(240, record(lambda t: 0 if t > 300e-9 else 50), VDD)
+    _, result, _ = wake.measure(record(lambda t: 0 if t > 300e-9 else 50), VDD)
     assert 300 < result < 330
 
 
 def test_tail_still_off_at_the_end_scores_the_full_window():
-    result, _ = wake.measure(240, record(lambda t: 5), VDD)
-    assert result == pytest.approx(1450 - 106, abs=1)
+    _, result, _ = wake.measure(record(lambda t: 5), VDD)
+    assert result == pytest.approx(2150 - 806, abs=1)
 
 
 def test_truncated_record_fails():
     with pytest.raises(MeasureError, match="record ends"):
-        wake.measure(240, record(lambda t: 0, stop=900e-9), VDD)
+        wake.measure(record(lambda t: 0, stop=1600e-9), VDD)
 
 
 def test_power_down_current_is_a_magnitude():
-    _, current = wake.measure(240, record(lambda t: 0, current=-8e-6), VDD)
+    _, _, current = wake.measure(record(lambda t: 0, current=-8e-6), VDD)
     assert current == pytest.approx(8, rel=1e-6)
-    _, current = wake.measure(240, record(lambda t: 0, current=8e-6), VDD)
+    _, _, current = wake.measure(record(lambda t: 0, current=8e-6), VDD)
     assert current == pytest.approx(8, rel=1e-6)
 
 
 def test_reference_needs_a_steady_code():
-    steady = record(lambda t: 0, stop=375e-9)
-    assert wake.reference_code(steady, VDD) == 240
-    wobbly = record(lambda t: 3 * (int(t / PERIOD) % 2), stop=375e-9)
     with pytest.raises(MeasureError, match="no steady code"):
-        wake.reference_code(wobbly, VDD)
+        wake.measure(record(lambda t: 0, before=lambda t: 3 * (int(t / PERIOD) % 2)), VDD)
+
+
+def test_power_down_must_be_asserted_once():
+    table = record(lambda t: 0)
+    table["powerdown"] = np.where(table["time"] < 5e-9, VDD, 0.0)
+    with pytest.raises(MeasureError, match="must fall, rise and fall"):
+        wake.measure(table, VDD)
 
 
 def test_missing_column_fails(tmp_path):

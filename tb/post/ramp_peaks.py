@@ -16,9 +16,16 @@ HALVES = ("p", "n")
 # Half clock periods from a sampling instant (clk falling) to the end of each
 # phase that amplifies that sample. Stages 1 and 2 amplify the predictive
 # residue one half period ahead of the main one, and both count for headroom.
-DELAYS = {1: (1, 2), 2: (2, 3), 3: (4,), 4: (5,), 5: (6,), 6: (7,)}
+PHASES = {
+    1: {"predictive": 1, "main": 2},
+    2: {"predictive": 2, "main": 3},
+    3: {"main": 4},
+    4: {"main": 5},
+    5: {"main": 6},
+    6: {"main": 7},
+}
 
-COLUMNS = ["time", "clock"] + [f"s{stage}{half}" for stage in DELAYS for half in HALVES] + ["code"]
+COLUMNS = ["time", "clock"] + [f"s{stage}{half}" for stage in PHASES for half in HALVES] + ["code"]
 
 
 def ramp_instants(falls):
@@ -42,38 +49,51 @@ def phase_ends(instants, delay, rises, falls, stage):
 
 
 def measure(table, vdd):
+    """Settled outputs of each stage, phase and half, one for each ramp level, and the ramp's codes."""
     time = table["time"]
     rises = crossings(time, table["clock"], vdd / 2, rising=True)
     falls = crossings(time, table["clock"], vdd / 2, rising=False)
     instants = ramp_instants(falls)
 
-    peaks = {}
-    for stage, delays in DELAYS.items():
-        ends = np.concatenate([phase_ends(instants, delay, rises, falls, stage) for delay in delays])
-        for half in HALVES:
-            settled = sample(time, table[f"s{stage}{half}"], ends - SETTLE_LEAD)
-            peaks[stage, half] = (float(settled.max()), float(settled.min()))
+    settled = {}
+    for stage, phases in PHASES.items():
+        for phase, delay in phases.items():
+            reads = phase_ends(instants, delay, rises, falls, stage) - SETTLE_LEAD
+            settled[stage, phase] = {half: sample(time, table[f"s{stage}{half}"], reads) for half in HALVES}
 
     codes = conversion.read_codes(time, table["code"], table["clock"], vdd, instants)
     if codes.size < LEVELS:
         raise MeasureError(f"the record holds codes for {codes.size} of the {LEVELS} ramp levels")
-    return peaks, codes
+    return settled, codes
+
+
+def stage_peaks(settled):
+    """Highest and lowest output of each stage over its halves and amplifying phases."""
+    peaks = {}
+    for stage, phases in PHASES.items():
+        outputs = np.concatenate([settled[stage, phase][half] for phase in phases for half in HALVES])
+        peaks[stage] = (float(outputs.max()), float(outputs.min()))
+    return peaks
 
 
 def run(arguments):
     folder = Path(arguments[0] if arguments else os.environ.get("SIGNOFF_DIR", "."))
     table = read_table(folder / "ramp_peaks.txt", COLUMNS)
-    peaks, codes = measure(table, conversion.supply())
+    settled, codes = measure(table, conversion.supply())
 
     with open(folder / "peaks.csv", "w") as out:
-        out.write("stage,half,high_v,low_v\n")
-        for (stage, half), (high, low) in peaks.items():
-            out.write(f"{stage},{half},{high:.4f},{low:.4f}\n")
+        out.write("stage,phase,p_high_v,p_low_v,n_high_v,n_low_v,cm_mean_v,cm_low_v\n")
+        for (stage, phase), outputs in settled.items():
+            common = (outputs["p"] + outputs["n"]) / 2
+            values = [outputs["p"].max(), outputs["p"].min(), outputs["n"].max(), outputs["n"].min(),
+                      common.mean(), common.min()]
+            out.write(f"{stage},{phase}," + ",".join(f"{value:.4f}" for value in values) + "\n")
 
     print("codes: " + " ".join(map(str, codes)))
-    for stage in DELAYS:
-        emit(f"stage{stage}_high_v", max(peaks[stage, half][0] for half in HALVES))
-        emit(f"stage{stage}_low_v", min(peaks[stage, half][1] for half in HALVES))
+    peaks = stage_peaks(settled)
+    for stage, (high, low) in peaks.items():
+        emit(f"stage{stage}_high_v", high)
+        emit(f"stage{stage}_low_v", low)
     emit("window_high_v", max(high for high, _ in peaks.values()))
     emit("window_low_v", min(low for _, low in peaks.values()))
 

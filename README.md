@@ -32,7 +32,20 @@ The technique follows J. Li and U.-K. Moon, "A 1.8-V 67-mW 10-bit 100-MS/s Pipel
 
 ## Results
 
-RESULTS_TABLE
+All figures come from one `signoff run signoff/foupipe.toml` on a clean clone of commit 9c43bf6 (20 December 2026), on the schematics with estimated wire loads. No block is drawn yet, so no figure comes from an extracted layout. The wake bench of that run hung in two corners and was replaced by the one-transient bench that is now in `tb/wake.sp`, which has not yet run in full.
+
+| figure | limit | result | corner | status |
+|---|---|---|---|---|
+| stage-1 residue gain error | at most 0.4% | 4.45% (0.26% tt, 0.26% ss_hot, 0.87% ff_hot) | ss_cold | missed, pending |
+| stage-1 offset after CDS, 30 samples | at most 3 mV | 1.53 mV (main sets differ by up to 1.82 mV) | tt | met on the schematic |
+| comparator threshold error, 30 samples | at most 50 mV | 18.25 mV | tt | met |
+| sine code error after gain and offset fit | at most 2 LSB | 3 LSB | tt | missed, pending |
+| sine code error at every corner | at most 3 LSB | 3 LSB tt, 2 LSB ff_hot, no figure at ss_cold | all | pending (operating point at ss_cold) |
+| power at 40 MS/s | at most 6 mW | 4.33 mW | tt | met |
+| amplifier phase margin, least of all loops | at least 60 deg | 20.4 deg (68.7 tt, 54.7 ss_hot, 77.6 ff_hot) | ss_cold | missed, pending |
+| bias start-up after release and supply ramp | at most 500 ns | 282 ns | ss_cold | met |
+| wake time, power-down current | 1 us, 20 uA | no figure yet | | pending |
+| model rows, logic bench, flow | | not built | | pending |
 
 ## Use
 

@@ -8,6 +8,6 @@ Two causes were seen in the waveforms of a run that saved the stage-1 sampling n
 - The master switch gate is buffered by two inverters from p1e, so it fell at the same time as p1, when the set switches and the comparator switches of stage 1 also open. The master switch did not open first.
 - The node after the master switch follows the input pin with a lag of about 0.4 ns (switch resistance into about 0.7 pF).
 
-The early phases now lead by 0.60 ns instead of 0.38 ns at tt (four more delay stages in clockgen). The remaining lag of the sampling network is a property of the converter, and the bench keeps measuring against the input pins. The row stays pending until a run meets it.
+The early phases now lead by 0.60 ns instead of 0.38 ns at tt (four more delay stages in clockgen). The sine run of the full sign-off run that followed still gave 3 LSB at tt, so the lead alone does not move the instant enough. The master-switch gate buffer and the lag of the sampling network are the next places to look. The bench keeps measuring against the input pins, and the row stays pending until a run meets it.
 
 Runs: `signoff sim signoff/foupipe.toml sine --corner tt` before the clockgen change (3 LSB, 24 min of CPU), and the same run with every stage-1 sampling node saved, read by a scratch script.

@@ -40,7 +40,7 @@ All figures come from one `signoff run signoff/foupipe.toml` on a clean clone of
 | stage-1 offset after CDS, 30 samples | at most 3 mV | 1.53 mV (main sets differ by up to 1.82 mV) | tt | met on the schematic |
 | comparator threshold error, 30 samples | at most 50 mV | 18.25 mV | tt | met |
 | sine code error after gain and offset fit | at most 2 LSB | 3 LSB | tt | missed, pending |
-| sine code error at every corner | at most 3 LSB | 3 LSB tt, 2 LSB ff_hot, no figure at ss_cold | all | pending (operating point at ss_cold) |
+| sine code error at every corner | at most 3 LSB | 5 LSB (3 tt, 2 ff_hot, no figure at ss_cold) | ss_hot | missed, pending |
 | power at 40 MS/s | at most 6 mW | 4.33 mW | tt | met |
 | amplifier phase margin, least of all loops | at least 60 deg | 20.4 deg (68.7 tt, 54.7 ss_hot, 77.6 ff_hot) | ss_cold | missed, pending |
 | bias start-up after release and supply ramp | at most 500 ns | 282 ns | ss_cold | met |

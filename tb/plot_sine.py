@@ -19,7 +19,7 @@ def main(folder, picture):
     axis.plot(index, table["code"], "o", markersize=3, color="C0", label="converter")
     axis.set_xlabel("sample")
     axis.set_ylabel("code")
-    axis.legend(loc="lower left", fontsize=8)
+    axis.legend(loc="lower center", bbox_to_anchor=(0.5, 1.0), ncol=2, fontsize=8, frameon=False)
     figure.tight_layout()
     figure.savefig(picture)
     error = np.max(np.abs(table["code"] - table["ideal"]))

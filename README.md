@@ -47,6 +47,10 @@ All figures come from one `signoff run signoff/foupipe.toml` on a clean clone of
 | wake time, power-down current | 1 us, 20 uA | no figure yet | | pending |
 | model rows, logic bench, flow | | not built | | pending |
 
+![Codes of the 32-sample sine at tt against the ideal quantizer](doc/sine_tt.png)
+
+The picture is written by `tb/plot_sine.py` from the tt sine run of that sign-off run.
+
 ## Use
 
 Two commands do all the set-up and run everything:

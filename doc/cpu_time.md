@@ -12,6 +12,6 @@ CI runs every bench of `signoff/foupipe.toml` at the corners its rows name, on u
 | loop | 4 corners | 5.0 min | 4.7 min | 17 min |
 | bias_start | 4 corners | 0.2 min | 0.2 min | 0.7 min |
 
-That is about 560 CPU-minutes, twice the ledger of the plan, mainly because mdac1_gain runs 73 cycles with a 200 ps step cap and mdac1_offset takes 4.5 minutes a sample. The earlier wake bench reached the second of its two transients after about 12 minutes at every corner but ss_cold; at ss_hot and ff_hot ngspice then waited on the d_cosim thread and never went on, so that run gave no total CI time. The 30-minute aim is missed.
+That is about 560 CPU-minutes, twice the ledger of the plan, mainly because mdac1_gain runs 73 cycles with a 200 ps step cap and mdac1_offset takes 4.5 minutes a sample. The earlier wake bench reached the second of its two transients after about 12 minutes at every corner but ss_cold. At ss_hot and ff_hot ngspice then waited on the d_cosim thread and never went on, and at tt the second transient ran with its d_cosim instance disconnected. Those three runs were ended by hand. With that, the whole `.ci/run` took 73.7 minutes of wall time and 417 CPU-minutes, a figure that lacks the wake bench. The 30-minute aim is missed.
 
 Two settings made the whole-converter benches four times faster: a print step of 1 ns, because ngspice caps its time step at the print step, and `set xtrtol=7`, because ngspice otherwise cuts trtol to 1 whenever d_cosim is in the circuit.

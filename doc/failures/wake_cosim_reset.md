@@ -2,7 +2,7 @@
 
 ## What failed
 
-The first wake bench ran two transients in one ngspice session: a steady-state reference, then `alterparam` and `reset` and the power-down run. In the full sign-off run the second transient never went on at ss_hot and ff_hot. Both threads of ngspice waited on a futex, so the run would only have ended at the bench time-out, past the CI limit.
+The first wake bench ran two transients in one ngspice session: a steady-state reference, then `alterparam` and `reset` and the power-down run. In the full sign-off run the second transient never went on at ss_hot and ff_hot. Both threads of ngspice waited on a futex, so the run would only have ended at the bench time-out, past the CI limit. At tt it went on, but ngspice reported "mismatched XSPICE/co-simulator input counts: 16/0" for the logic, so the run was void.
 
 ## Cause
 

@@ -5,7 +5,7 @@ CI runs every bench of `signoff/foupipe.toml` at the corners its rows name, on u
 | bench | runs in CI | CPU of one run, tt | CPU of one run, ss_cold | CPU in all |
 |---|---|---|---|---|
 | sine | 4 corners | 25 min | no figure (operating point fails) | about 80 min |
-| wake (one transient, 2,150 ns) | 4 corners | not measured yet, about 43 min expected at 30 s a cycle | not run yet, expected to fail at the operating point as sine does | about 130 min expected |
+| wake (one transient, 2,150 ns) | 4 corners | 13.4 min for the first 900 ns (a shortened copy on a clean clone), so about 32 min expected for the whole | not run yet, expected to fail at the operating point as sine does | about 100 min expected |
 | mdac1_gain | 4 corners | 46 min | 48 min | 183 min |
 | mdac1_offset | 30 samples at tt | 4.5 min | | 127 min |
 | comp_offset | 30 samples at tt | 0.8 min (from a `signoff sim` run) | | 24 min |

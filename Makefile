@@ -3,7 +3,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 VVP := build/rtl/foupipe_cosim.vvp
 RTL := rtl/foupipe_align.sv tb/cosim/foupipe_cosim.sv
 
-.PHONY: all rtl sine bench ramp-peaks unit test clean
+.PHONY: all rtl sine bench ramp-peaks mdac1-predictive-cut unit test clean
 
 all: rtl
 
@@ -26,6 +26,11 @@ bench: rtl
 ramp-peaks: CORNER = ss_cold
 ramp-peaks: rtl
 	signoff sim tb/ramp_peaks.toml ramp_peaks --corner $(CORNER) --out build/peaks/sim -j 1
+
+# Phase 2 cut by 2 ns at the speed corner, where the predictive residue settles least.
+mdac1-predictive-cut: CORNER = ss_hot
+mdac1-predictive-cut: rtl
+	signoff sim signoff/foupipe.toml mdac1_gain --corner $(CORNER) --at cut=2e-9 --out build/predictive_cut/sim -j 1
 
 # TESTS
 unit:

@@ -79,10 +79,13 @@ case, its severity, what was done and the test or run that now covers it.
      - Taking the clock edge as the sampling instant costs 2 LSB of code error
        at 3.75 MHz.
      - moderate
-     - The sine bench probes the master-switch gate and evaluates the ideal
-       quantizer at its falling edges.
-     - ``tests/test_sine.py`` (1 ns aperture, clock edge against measured
-       instants, missing probe).
+     - The sine bench takes the instant at which the top-plate switch of the
+       sampling main set opens, less the lag of the voltage across Cs behind
+       the input pins, measured in the same run. The case holds: the
+       master-switch gate alone gave 3 LSB at tt, see ``doc/sine_timing.md``.
+     - ``tests/test_sine.py`` (0.3, 0.8 and 1.6 ns lags, codes later than the
+       capacitors, swapped main sets, missing probe); ``sine`` at every
+       corner.
    * - R9
      - The logic draws nothing from VDDD inside ngspice, and the comparator
        outputs drive it unloaded.

@@ -28,16 +28,20 @@ vpd_source pd_source 0 pwl(0 {vdd} 5n {vdd} 5.1n 0)
 * ngspice cuts trtol to 1 when d_cosim is present, which triples the step
 * count. The logic samples only on clk edges, so the default is kept.
 set xtrtol=7
-save v(vinp) v(vinn) v(clk) v(xadc.xstage1.mgate) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) i(vdda) i(vddd)
+save v(vinp) v(vinn) v(clk) v(xadc.xstage1.early_a_buf) v(xadc.xstage1.early_b_buf) v(xadc.xstage1.bots_a_p) v(xadc.xstage1.bots_a_n) v(xadc.xstage1.bots_b_p) v(xadc.xstage1.bots_b_n) v(xadc.xstage1.top_a_p) v(xadc.xstage1.top_a_n) v(xadc.xstage1.top_b_p) v(xadc.xstage1.top_b_n) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) i(vdda) i(vddd)
 tran 1n 1275n
 let vin = v(vinp) - v(vinn)
-let mgate = v(xadc.xstage1.mgate)
+let top_a = v(xadc.xstage1.early_a_buf)
+let top_b = v(xadc.xstage1.early_b_buf)
+* voltage across Cs of each main set, both halves
+let plate_a = v(xadc.xstage1.bots_a_p) - v(xadc.xstage1.top_a_p) - v(xadc.xstage1.bots_a_n) + v(xadc.xstage1.top_a_n)
+let plate_b = v(xadc.xstage1.bots_b_p) - v(xadc.xstage1.top_b_p) - v(xadc.xstage1.bots_b_n) + v(xadc.xstage1.top_b_n)
 let clock = v(clk)
 let code = 128*v(code7) + 64*v(code6) + 32*v(code5) + 16*v(code4) + 8*v(code3) + 4*v(code2) + 2*v(code1) + v(code0)
 let idda = i(vdda)
 let iddd = i(vddd)
 set wr_singlescale
 set wr_vecnames
-wrdata sine.txt vin mgate clock code idda iddd
+wrdata sine.txt vin top_a top_b plate_a plate_b clock code idda iddd
 .endc
 .end

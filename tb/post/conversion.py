@@ -8,6 +8,9 @@ FULL_SCALE = 1.0
 LSB = FULL_SCALE / 256
 LATENCY_EDGES = 6      # rising clk edges from a sample to its code
 CODE_SETTLE = 5e-9     # code read this long after its edge
+LAG_SPAN = 3e-9        # longest tracking lag searched
+LAG_STEP = 10e-12
+QUIET = 1e-9           # capacitor voltage read this long before its instant
 
 
 def supply():
@@ -41,12 +44,57 @@ def read_codes(time, code, clock, vdd, instants):
     return np.round(codes).astype(int)
 
 
-def sampling_instants(time, gate, vdd):
-    """Falling edges of the master-switch gate, where the converter samples."""
-    instants = crossings(time, gate, vdd / 2, rising=False)
-    if instants.size == 0:
-        raise MeasureError("the master-switch gate never falls")
-    return instants
+def sampling_instants(time, gates, vdd):
+    """Falling edges of the top-plate switch gates of the main sets, in time order, with the set of each.
+
+    Bottom-plate sampling freezes the charge of a set when its top-plate switch opens, which is
+    ahead of the master switch itself.
+    """
+    falls = [crossings(time, gate, vdd / 2, rising=False) for gate in gates]
+    for index, edges in enumerate(falls):
+        if edges.size == 0:
+            raise MeasureError(f"the top-plate gate of main set {index} never falls")
+    instants = np.concatenate(falls)
+    owners = np.concatenate([np.full(edges.size, index) for index, edges in enumerate(falls)])
+    order = np.argsort(instants)
+    instants, owners = instants[order], owners[order]
+    if instants.size > 2:
+        spacing = np.diff(instants)
+        if spacing.min() < 0.5 * np.median(spacing):
+            raise MeasureError("two top-plate gates fall within half a sample period")
+    return instants, owners
+
+
+def tracking_lag(time, vin, plates, instants, owners):
+    """Delay of the voltage across the sampling capacitors behind the input pins, in seconds.
+
+    The switches and Cs form an RC filter, so the charge frozen at an instant is the input of a
+    little earlier. The capacitor voltage is read QUIET before each instant, because the gate
+    edges kick the plates as the switches open. The delay is the one whose input values fit those
+    voltages best by a straight line. A lag outside 0 to LAG_SPAN, a fit worse than an LSB, or a
+    gain far from 1 fails.
+    """
+    reads = instants - QUIET
+    tracked = np.array([sample(time, plates[owner], [read])[0] for read, owner in zip(reads, owners)])
+    if np.ptp(tracked) < FULL_SCALE / 4:
+        raise MeasureError("the sampling capacitors span less than a quarter of full scale")
+    lags = np.arange(-LAG_SPAN, LAG_SPAN + LAG_STEP / 2, LAG_STEP)
+    residues = []
+    for lag in lags:
+        delayed = sample(time, vin, reads - lag)
+        slope, intercept = np.polyfit(delayed, tracked, 1)
+        residues.append(np.sqrt(np.mean((tracked - slope * delayed - intercept) ** 2)))
+    best = int(np.argmin(residues))
+    if lags[best] < 0:
+        raise MeasureError(f"the sampling capacitors lead the input by {-lags[best] * 1e9:.2f} ns")
+    if best == len(lags) - 1:
+        raise MeasureError(f"the sampling capacitors lag the input by more than {LAG_SPAN * 1e9:.1f} ns")
+    if residues[best] > LSB:
+        raise MeasureError(f"the sampling capacitors do not follow the input ({residues[best] * 1e3:.2f} mV rms)")
+    slope = np.polyfit(sample(time, vin, reads - lags[best]), tracked, 1)[0]
+    if not 0.9 < slope < 1.1:
+        raise MeasureError(f"the sampling capacitors follow the input with a gain of {slope:.3f}, not 1")
+    return float(lags[best])
 
 
 def fitted_error(vin, codes):

@@ -1,13 +1,25 @@
 # Sine code error and the sampling instant
 
-The sine bench compares each code with an ideal quantizer evaluated at the instant where the gate of the stage-1 master switch falls through half the supply. At tt the largest error after the gain and offset fit was 3 LSB against the 2 LSB row. The errors follow the slope of the input (+3 LSB at falling zero crossings, -3 LSB at rising ones), which is the signature of a timing offset and not of a conversion error.
+The sine bench compares each code with an ideal quantizer, after a gain and offset fit, evaluated at the instant that the converter samples. Stage 1 uses bottom-plate sampling, so the charge of a main set is frozen when its top-plate switch opens. The bench takes that instant as the falling edge, through half the supply, of the top-plate switch gate (`early_a_buf` or `early_b_buf`) of the set that samples. The top-plate gates are buffered from `p1e` and fall 0.66 ns after the falling clk edge at tt.
 
-We shifted the evaluation instant of the same record in 0.25 ns steps. Between 0.5 and 1.25 ns before the measured instant, the error after the fit is 1 LSB. The converter therefore samples the input about 0.9 ns before the gate crosses half the supply.
+The switches and Cs form an RC filter, so the voltage across Cs is the input of a little earlier. The bench saves both plates of Cs in both main sets and measures that delay in the same run. It reads the voltage across Cs 1 ns before each instant, while the plates still track quietly, and finds the delay at which the input pins fit those voltages best. The ideal quantizer is then evaluated at the instant less that delay. The fit must have unit gain within 10% and a residue under 1 LSB rms, and the delay must lie between 0 and 3 ns, or the bench fails.
 
-Two causes were seen in the waveforms of a run that saved the stage-1 sampling nodes:
-- The master switch gate is buffered by two inverters from p1e, so it fell at the same time as p1, when the set switches and the comparator switches of stage 1 also open. The master switch did not open first.
-- The node after the master switch follows the input pin with a lag of about 0.4 ns (switch resistance into about 0.7 pF).
+## How the instant was found
 
-The early phases now lead by 0.60 ns instead of 0.38 ns at tt (four more delay stages in clockgen). The sine run of the full sign-off run that followed still gave 3 LSB at tt, so the lead alone does not move the instant enough. The master-switch gate buffer and the lag of the sampling network are the next places to look. The bench keeps measuring against the input pins, and the row stays pending until a run meets it.
+We first took the falling edge of the master-switch gate (`mgate`) as the instant. At tt that gave 3 LSB, and the errors followed the slope of the input (+3 LSB at falling zero crossings, -3 LSB at rising ones), which is a timing offset and not a conversion error. Shifting the evaluation instant of the same record showed 1 LSB from 0.5 to 1.25 ns before `mgate`. Two things account for it:
+- The top-plate switches open about two gate delays before the master switch, by design, so that the master charge lands on floating plates (see the failure note on the master switch charge).
+- The top-plate switch is a small transmission gate at `vx`, where both of its halves are weak. With the 300 fF of Cs and Cf on the top plate it adds about 0.5 ns of lag to the 0.2 ns of the input switches.
 
-Runs: `signoff sim signoff/foupipe.toml sine --corner tt` before the clockgen change (3 LSB, 24 min of CPU), and the same run with every stage-1 sampling node saved, read by a scratch script.
+A first version of the new bench used the bottom plates alone. Their lag behind the pins is only 0.21 ns, and the code error stayed at 2 LSB with the same slope-following pattern. The voltage across Cs, top plate included, lags by 0.70 ns, and with it the code error is 1 LSB. Shifting the evaluation instant of that record by -0.25 to +0.25 ns keeps 1 LSB, so the figure does not sit on an edge.
+
+The lag is a linear aperture delay. It costs 0.01% of amplitude at 3.75 MHz and 0.8% near Nyquist, which the gain fit of the model must carry.
+
+## Runs
+
+| run | instant | lag | code error at tt |
+|---|---|---|---|
+| the full sign-off run on a clean clone of commit 9c43bf6 | `mgate` falling | none | 3 LSB |
+| the same bench, bottom plates saved | top-plate gate falling | 0.21 ns, bottom plates only | 2 LSB |
+| the same bench as it is now | top-plate gate falling | 0.70 ns, across Cs | 1 LSB |
+
+Each sine run took about 30 minutes of CPU at tt.

@@ -8,10 +8,10 @@ XAN top_n voutn vbp vbpc vbnc vdda vss amp
 
 * PHASE BUFFERS
 * The input switches stay closed until the top-plate switches have opened.
-XB1AN early_bar early vss vss sg13_lv_nmos w=1u l=0.13u ng=1 $ small load on the phase line
-XB1AP early_bar early vddd vddd sg13_lv_pmos w=2u l=0.13u ng=1 $ twice the NMOS for equal edges
-XB1BN early_buf early_bar vss vss sg13_lv_nmos w=1u l=0.13u ng=1 $ drives two top-plate NMOS gates
-XB1BP early_buf early_bar vddd vddd sg13_lv_pmos w=2u l=0.13u ng=1 $ twice the NMOS for equal edges
+XB1AN early_bar early vss vss sg13_lv_nmos w=3u l=0.13u ng=1 $ drives two 12u top-plate PMOS gates and the next inverter
+XB1AP early_bar early vddd vddd sg13_lv_pmos w=6u l=0.13u ng=1 $ twice the NMOS for equal edges
+XB1BN early_buf early_bar vss vss sg13_lv_nmos w=3u l=0.13u ng=1 $ drives two 6u top-plate NMOS gates
+XB1BP early_buf early_bar vddd vddd sg13_lv_pmos w=6u l=0.13u ng=1 $ twice the NMOS for equal edges
 XB2AN1 sample_bar sample vss vss sg13_lv_nmos w=1u l=0.13u ng=1 $ small load on the phase line
 XB2AN2 sample_bar early_buf vss vss sg13_lv_nmos w=1u l=0.13u ng=1 $ parallel pull-down
 XB2AP1 sample_bar_stack sample vddd vddd sg13_lv_pmos w=4u l=0.13u ng=1 $ series pull-up, four times the NMOS
@@ -56,16 +56,16 @@ XSIFPN vinp sample_buf botf_p vss sg13_lv_nmos w=4u l=0.13u ng=1 $ 100 fF tracks
 XSIFPP vinp sample_bar botf_p vdda sg13_lv_pmos w=8u l=0.13u ng=2 $ twice the NMOS for the 0.8 V end
 XSISPN vinp sample_buf bots_p vss sg13_lv_nmos w=4u l=0.13u ng=1 $ same as the Cf input switch
 XSISPP vinp sample_bar bots_p vdda sg13_lv_pmos w=8u l=0.13u ng=2 $ same as the Cf input switch
-XSTPN top_p early_buf vx vss sg13_lv_nmos w=2u l=0.13u ng=1 $ small, its charge is an offset
-XSTPP top_p early_bar vx vdda sg13_lv_pmos w=4u l=0.13u ng=2 $ vx sits mid-rail, where the NMOS alone is weak at ss_cold
+XSTPN top_p early_buf vx vss sg13_lv_nmos w=6u l=0.13u ng=2 $ 3.6 kOhm at vx at ss_cold, so Cs and Cf track within 1 ns; its charge is common mode
+XSTPP top_p early_bar vx vdda sg13_lv_pmos w=12u l=0.13u ng=4 $ twice the NMOS, because vx sits mid-rail where either half alone is weak
 XSFPN botf_p amplify_buf voutp vss sg13_lv_nmos w=4u l=0.13u ng=1 $ inside the loop, 0.5 kOhm against 100 fF
 XSFPP botf_p amplify_bar voutp vdda sg13_lv_pmos w=8u l=0.13u ng=2 $ twice the NMOS for the 0.83 V end
 XSIFNN vinn sample_buf botf_n vss sg13_lv_nmos w=4u l=0.13u ng=1 $ same as the p half
 XSIFNP vinn sample_bar botf_n vdda sg13_lv_pmos w=8u l=0.13u ng=2 $ same as the p half
 XSISNN vinn sample_buf bots_n vss sg13_lv_nmos w=4u l=0.13u ng=1 $ same as the p half
 XSISNP vinn sample_bar bots_n vdda sg13_lv_pmos w=8u l=0.13u ng=2 $ same as the p half
-XSTNN top_n early_buf vx vss sg13_lv_nmos w=2u l=0.13u ng=1 $ same as the p half
-XSTNP top_n early_bar vx vdda sg13_lv_pmos w=4u l=0.13u ng=2 $ same as the p half
+XSTNN top_n early_buf vx vss sg13_lv_nmos w=6u l=0.13u ng=2 $ same as the p half
+XSTNP top_n early_bar vx vdda sg13_lv_pmos w=12u l=0.13u ng=4 $ same as the p half
 XSFNN botf_n amplify_buf voutn vss sg13_lv_nmos w=4u l=0.13u ng=1 $ same as the p half
 XSFNP botf_n amplify_bar voutn vdda sg13_lv_pmos w=8u l=0.13u ng=2 $ same as the p half
 XSRPP bots_p up_bar vrefp vdda sg13_lv_pmos w=4u l=0.13u ng=1 $ 0.8 V leaves 0.8 V of gate drive

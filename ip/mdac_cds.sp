@@ -9,10 +9,10 @@ XAN gate_n voutn vbp vbpc vbnc vdda vss amp
 * Every top-plate switch opens on the falling edge of master, three gate delays ahead of the
 * master switch itself. The master charge then lands on floating plates, where it cannot change
 * the sample, and all sets still share one instant.
-XBM1N master_bar master vss vss sg13_lv_nmos w=1u l=0.13u ng=1 $ small load on the phase line
-XBM1P master_bar master vddd vddd sg13_lv_pmos w=2u l=0.13u ng=1 $ twice the NMOS for equal edges
-XBM2N master_buf master_bar vss vss sg13_lv_nmos w=2u l=0.13u ng=1 $ feeds three top-plate gates and the delay
-XBM2P master_buf master_bar vddd vddd sg13_lv_pmos w=4u l=0.13u ng=1 $ twice the NMOS for equal edges
+XBM1N master_bar master vss vss sg13_lv_nmos w=2u l=0.13u ng=1 $ drives the master buffer, light on the phase line
+XBM1P master_bar master vddd vddd sg13_lv_pmos w=4u l=0.13u ng=1 $ twice the NMOS for equal edges
+XBM2N master_buf master_bar vss vss sg13_lv_nmos w=6u l=0.13u ng=1 $ feeds three top-plate gate NANDs and the delay
+XBM2P master_buf master_bar vddd vddd sg13_lv_pmos w=12u l=0.13u ng=1 $ twice the NMOS for equal edges
 XBM3N master_delayed_bar master_buf vss vss sg13_lv_nmos w=1u l=0.13u ng=1 $ delay stage
 XBM3P master_delayed_bar master_buf vddd vddd sg13_lv_pmos w=2u l=0.13u ng=1 $ twice the NMOS for equal edges
 XBM4N master_delayed master_delayed_bar vss vss sg13_lv_nmos w=1u l=0.13u ng=1 $ delay stage
@@ -25,12 +25,12 @@ XBM6P mgate mgate_b vddd vddd sg13_lv_pmos w=8u l=0.13u ng=1 $ twice the NMOS fo
 * PHASE BUFFERS
 * The input switches of a set stay closed until its top-plate switch has opened, so their
 * signal-dependent charge lands on a floating plate and cannot change the sampled charge.
-XB1AP1 early_pred_bar early_pred vddd vddd sg13_lv_pmos w=1u l=0.13u ng=1 $ drives two top-plate PMOS gates
-XB1AP2 early_pred_bar master_buf vddd vddd sg13_lv_pmos w=1u l=0.13u ng=1 $ one per input
-XB1AN1 early_pred_bar early_pred early_pred_bar_stack1 vss sg13_lv_nmos w=2u l=0.13u ng=1 $ stack of 2, widened to match
-XB1AN2 early_pred_bar_stack1 master_buf vss vss sg13_lv_nmos w=2u l=0.13u ng=1 $ stack of 2, widened to match
-XB1BN early_pred_buf early_pred_bar vss vss sg13_lv_nmos w=1u l=0.13u ng=1 $ drives two top-plate NMOS gates
-XB1BP early_pred_buf early_pred_bar vddd vddd sg13_lv_pmos w=2u l=0.13u ng=1 $ twice the NMOS for equal edges
+XB1AP1 early_pred_bar early_pred vddd vddd sg13_lv_pmos w=4u l=0.13u ng=1 $ drives two 16u top-plate PMOS gates
+XB1AP2 early_pred_bar master_buf vddd vddd sg13_lv_pmos w=4u l=0.13u ng=1 $ one per input
+XB1AN1 early_pred_bar early_pred early_pred_bar_stack1 vss sg13_lv_nmos w=8u l=0.13u ng=1 $ stack of 2, widened to match
+XB1AN2 early_pred_bar_stack1 master_buf vss vss sg13_lv_nmos w=8u l=0.13u ng=1 $ stack of 2, widened to match
+XB1BN early_pred_buf early_pred_bar vss vss sg13_lv_nmos w=4u l=0.13u ng=1 $ drives two 8u top-plate NMOS gates
+XB1BP early_pred_buf early_pred_bar vddd vddd sg13_lv_pmos w=8u l=0.13u ng=1 $ twice the NMOS for equal edges
 XB2AN1 sample_pred_bar sample_pred vss vss sg13_lv_nmos w=1u l=0.13u ng=1 $ small load on the phase line
 XB2AN2 sample_pred_bar early_pred_buf vss vss sg13_lv_nmos w=1u l=0.13u ng=1 $ parallel pull-down
 XB2AP1 sample_pred_bar_stack sample_pred vddd vddd sg13_lv_pmos w=4u l=0.13u ng=1 $ series pull-up, four times the NMOS
@@ -41,12 +41,12 @@ XB3AN amplify_pred_bar amplify_pred vss vss sg13_lv_nmos w=1u l=0.13u ng=1 $ sma
 XB3AP amplify_pred_bar amplify_pred vddd vddd sg13_lv_pmos w=2u l=0.13u ng=1 $ twice the NMOS for equal edges
 XB3BN amplify_pred_buf amplify_pred_bar vss vss sg13_lv_nmos w=2u l=0.13u ng=1 $ drives the loop switches of both halves
 XB3BP amplify_pred_buf amplify_pred_bar vddd vddd sg13_lv_pmos w=4u l=0.13u ng=1 $ twice the NMOS for equal edges
-XB4AP1 early_a_bar early_a vddd vddd sg13_lv_pmos w=1u l=0.13u ng=1 $ drives two top-plate PMOS gates
-XB4AP2 early_a_bar master_buf vddd vddd sg13_lv_pmos w=1u l=0.13u ng=1 $ one per input
-XB4AN1 early_a_bar early_a early_a_bar_stack1 vss sg13_lv_nmos w=2u l=0.13u ng=1 $ stack of 2, widened to match
-XB4AN2 early_a_bar_stack1 master_buf vss vss sg13_lv_nmos w=2u l=0.13u ng=1 $ stack of 2, widened to match
-XB4BN early_a_buf early_a_bar vss vss sg13_lv_nmos w=1u l=0.13u ng=1 $ drives two top-plate NMOS gates
-XB4BP early_a_buf early_a_bar vddd vddd sg13_lv_pmos w=2u l=0.13u ng=1 $ twice the NMOS for equal edges
+XB4AP1 early_a_bar early_a vddd vddd sg13_lv_pmos w=4u l=0.13u ng=1 $ drives two top-plate PMOS gates
+XB4AP2 early_a_bar master_buf vddd vddd sg13_lv_pmos w=4u l=0.13u ng=1 $ one per input
+XB4AN1 early_a_bar early_a early_a_bar_stack1 vss sg13_lv_nmos w=8u l=0.13u ng=1 $ stack of 2, widened to match
+XB4AN2 early_a_bar_stack1 master_buf vss vss sg13_lv_nmos w=8u l=0.13u ng=1 $ stack of 2, widened to match
+XB4BN early_a_buf early_a_bar vss vss sg13_lv_nmos w=4u l=0.13u ng=1 $ drives two top-plate NMOS gates
+XB4BP early_a_buf early_a_bar vddd vddd sg13_lv_pmos w=8u l=0.13u ng=1 $ twice the NMOS for equal edges
 XB5AN1 sample_a_bar sample_a vss vss sg13_lv_nmos w=1u l=0.13u ng=1 $ small load on the phase line
 XB5AN2 sample_a_bar early_a_buf vss vss sg13_lv_nmos w=1u l=0.13u ng=1 $ parallel pull-down
 XB5AP1 sample_a_bar_stack sample_a vddd vddd sg13_lv_pmos w=4u l=0.13u ng=1 $ series pull-up, four times the NMOS
@@ -57,12 +57,12 @@ XB6AN amplify_a_bar amplify_a vss vss sg13_lv_nmos w=1u l=0.13u ng=1 $ small loa
 XB6AP amplify_a_bar amplify_a vddd vddd sg13_lv_pmos w=2u l=0.13u ng=1 $ twice the NMOS for equal edges
 XB6BN amplify_a_buf amplify_a_bar vss vss sg13_lv_nmos w=2u l=0.13u ng=1 $ drives the loop switches of both halves
 XB6BP amplify_a_buf amplify_a_bar vddd vddd sg13_lv_pmos w=4u l=0.13u ng=1 $ twice the NMOS for equal edges
-XB7AP1 early_b_bar early_b vddd vddd sg13_lv_pmos w=1u l=0.13u ng=1 $ drives two top-plate PMOS gates
-XB7AP2 early_b_bar master_buf vddd vddd sg13_lv_pmos w=1u l=0.13u ng=1 $ one per input
-XB7AN1 early_b_bar early_b early_b_bar_stack1 vss sg13_lv_nmos w=2u l=0.13u ng=1 $ stack of 2, widened to match
-XB7AN2 early_b_bar_stack1 master_buf vss vss sg13_lv_nmos w=2u l=0.13u ng=1 $ stack of 2, widened to match
-XB7BN early_b_buf early_b_bar vss vss sg13_lv_nmos w=1u l=0.13u ng=1 $ drives two top-plate NMOS gates
-XB7BP early_b_buf early_b_bar vddd vddd sg13_lv_pmos w=2u l=0.13u ng=1 $ twice the NMOS for equal edges
+XB7AP1 early_b_bar early_b vddd vddd sg13_lv_pmos w=4u l=0.13u ng=1 $ drives two top-plate PMOS gates
+XB7AP2 early_b_bar master_buf vddd vddd sg13_lv_pmos w=4u l=0.13u ng=1 $ one per input
+XB7AN1 early_b_bar early_b early_b_bar_stack1 vss sg13_lv_nmos w=8u l=0.13u ng=1 $ stack of 2, widened to match
+XB7AN2 early_b_bar_stack1 master_buf vss vss sg13_lv_nmos w=8u l=0.13u ng=1 $ stack of 2, widened to match
+XB7BN early_b_buf early_b_bar vss vss sg13_lv_nmos w=4u l=0.13u ng=1 $ drives two top-plate NMOS gates
+XB7BP early_b_buf early_b_bar vddd vddd sg13_lv_pmos w=8u l=0.13u ng=1 $ twice the NMOS for equal edges
 XB8AN1 sample_b_bar sample_b vss vss sg13_lv_nmos w=1u l=0.13u ng=1 $ small load on the phase line
 XB8AN2 sample_b_bar early_b_buf vss vss sg13_lv_nmos w=1u l=0.13u ng=1 $ parallel pull-down
 XB8AP1 sample_b_bar_stack sample_b vddd vddd sg13_lv_pmos w=4u l=0.13u ng=1 $ series pull-up, four times the NMOS
@@ -160,8 +160,8 @@ XSPREDIFPN vsp sample_pred_buf botf_pred_p vss sg13_lv_nmos w=6u l=0.13u ng=1 $ 
 XSPREDIFPP vsp sample_pred_bar botf_pred_p vdda sg13_lv_pmos w=12u l=0.13u ng=2 $ twice the NMOS for the 0.8 V end
 XSPREDISPN vsp sample_pred_buf bots_pred_p vss sg13_lv_nmos w=6u l=0.13u ng=1 $ same as the Cf input switch
 XSPREDISPP vsp sample_pred_bar bots_pred_p vdda sg13_lv_pmos w=12u l=0.13u ng=2 $ same as the Cf input switch
-XSPREDTPN top_pred_p early_pred_buf vx vss sg13_lv_nmos w=2u l=0.13u ng=1 $ small, its charge is an offset
-XSPREDTPP top_pred_p early_pred_bar vx vdda sg13_lv_pmos w=4u l=0.13u ng=2 $ vx sits mid-rail, where the NMOS alone is weak at ss_cold
+XSPREDTPN top_pred_p early_pred_buf vx vss sg13_lv_nmos w=8u l=0.13u ng=2 $ 2.4 kOhm at vx at ss_cold, so Cs and Cf track within 1 ns; its charge is common mode
+XSPREDTPP top_pred_p early_pred_bar vx vdda sg13_lv_pmos w=16u l=0.13u ng=4 $ twice the NMOS, because vx sits mid-rail where either half alone is weak
 XSPREDFPN botf_pred_p amplify_pred_late voutp vss sg13_lv_nmos w=4u l=0.13u ng=1 $ inside the loop, 0.5 kOhm against 150 fF
 XSPREDFPP botf_pred_p amplify_pred_late_bar voutp vdda sg13_lv_pmos w=8u l=0.13u ng=2 $ twice the NMOS for the 0.83 V end
 XSPREDGPN top_pred_p amplify_pred_buf gate_p vss sg13_lv_nmos w=2u l=0.13u ng=1 $ in series with the summing node, small for low charge
@@ -170,8 +170,8 @@ XSPREDIFNN vsn sample_pred_buf botf_pred_n vss sg13_lv_nmos w=6u l=0.13u ng=1 $ 
 XSPREDIFNP vsn sample_pred_bar botf_pred_n vdda sg13_lv_pmos w=12u l=0.13u ng=2 $ same as the p half
 XSPREDISNN vsn sample_pred_buf bots_pred_n vss sg13_lv_nmos w=6u l=0.13u ng=1 $ same as the p half
 XSPREDISNP vsn sample_pred_bar bots_pred_n vdda sg13_lv_pmos w=12u l=0.13u ng=2 $ same as the p half
-XSPREDTNN top_pred_n early_pred_buf vx vss sg13_lv_nmos w=2u l=0.13u ng=1 $ same as the p half
-XSPREDTNP top_pred_n early_pred_bar vx vdda sg13_lv_pmos w=4u l=0.13u ng=2 $ same as the p half
+XSPREDTNN top_pred_n early_pred_buf vx vss sg13_lv_nmos w=8u l=0.13u ng=2 $ same as the p half
+XSPREDTNP top_pred_n early_pred_bar vx vdda sg13_lv_pmos w=16u l=0.13u ng=4 $ same as the p half
 XSPREDFNN botf_pred_n amplify_pred_late voutn vss sg13_lv_nmos w=4u l=0.13u ng=1 $ same as the p half
 XSPREDFNP botf_pred_n amplify_pred_late_bar voutn vdda sg13_lv_pmos w=8u l=0.13u ng=2 $ same as the p half
 XSPREDGNN top_pred_n amplify_pred_buf gate_n vss sg13_lv_nmos w=2u l=0.13u ng=1 $ same as the p half
@@ -192,8 +192,8 @@ XSAIFPN vsp sample_a_buf botf_a_p vss sg13_lv_nmos w=6u l=0.13u ng=1 $ same as t
 XSAIFPP vsp sample_a_bar botf_a_p vdda sg13_lv_pmos w=12u l=0.13u ng=2 $ same as the predictive set
 XSAISPN vsp sample_a_buf bots_a_p vss sg13_lv_nmos w=6u l=0.13u ng=1 $ same as the predictive set
 XSAISPP vsp sample_a_bar bots_a_p vdda sg13_lv_pmos w=12u l=0.13u ng=2 $ same as the predictive set
-XSATPN top_a_p early_a_buf vx vss sg13_lv_nmos w=2u l=0.13u ng=1 $ same as the predictive set
-XSATPP top_a_p early_a_bar vx vdda sg13_lv_pmos w=4u l=0.13u ng=2 $ same as the predictive set
+XSATPN top_a_p early_a_buf vx vss sg13_lv_nmos w=8u l=0.13u ng=2 $ same as the predictive set
+XSATPP top_a_p early_a_bar vx vdda sg13_lv_pmos w=16u l=0.13u ng=4 $ same as the predictive set
 XSAFPN botf_a_p amplify_a_buf voutp vss sg13_lv_nmos w=4u l=0.13u ng=1 $ same as the predictive set
 XSAFPP botf_a_p amplify_a_bar voutp vdda sg13_lv_pmos w=8u l=0.13u ng=2 $ same as the predictive set
 XSAGPN top_a_p amplify_a_buf c1_p vss sg13_lv_nmos w=2u l=0.13u ng=1 $ same as the predictive set
@@ -202,8 +202,8 @@ XSAIFNN vsn sample_a_buf botf_a_n vss sg13_lv_nmos w=6u l=0.13u ng=1 $ same as t
 XSAIFNP vsn sample_a_bar botf_a_n vdda sg13_lv_pmos w=12u l=0.13u ng=2 $ same as the p half
 XSAISNN vsn sample_a_buf bots_a_n vss sg13_lv_nmos w=6u l=0.13u ng=1 $ same as the p half
 XSAISNP vsn sample_a_bar bots_a_n vdda sg13_lv_pmos w=12u l=0.13u ng=2 $ same as the p half
-XSATNN top_a_n early_a_buf vx vss sg13_lv_nmos w=2u l=0.13u ng=1 $ same as the p half
-XSATNP top_a_n early_a_bar vx vdda sg13_lv_pmos w=4u l=0.13u ng=2 $ same as the p half
+XSATNN top_a_n early_a_buf vx vss sg13_lv_nmos w=8u l=0.13u ng=2 $ same as the p half
+XSATNP top_a_n early_a_bar vx vdda sg13_lv_pmos w=16u l=0.13u ng=4 $ same as the p half
 XSAFNN botf_a_n amplify_a_buf voutn vss sg13_lv_nmos w=4u l=0.13u ng=1 $ same as the p half
 XSAFNP botf_a_n amplify_a_bar voutn vdda sg13_lv_pmos w=8u l=0.13u ng=2 $ same as the p half
 XSAGNN top_a_n amplify_a_buf c1_n vss sg13_lv_nmos w=2u l=0.13u ng=1 $ same as the p half
@@ -224,8 +224,8 @@ XSBIFPN vsp sample_b_buf botf_b_p vss sg13_lv_nmos w=6u l=0.13u ng=1 $ same as t
 XSBIFPP vsp sample_b_bar botf_b_p vdda sg13_lv_pmos w=12u l=0.13u ng=2 $ same as the predictive set
 XSBISPN vsp sample_b_buf bots_b_p vss sg13_lv_nmos w=6u l=0.13u ng=1 $ same as the predictive set
 XSBISPP vsp sample_b_bar bots_b_p vdda sg13_lv_pmos w=12u l=0.13u ng=2 $ same as the predictive set
-XSBTPN top_b_p early_b_buf vx vss sg13_lv_nmos w=2u l=0.13u ng=1 $ same as the predictive set
-XSBTPP top_b_p early_b_bar vx vdda sg13_lv_pmos w=4u l=0.13u ng=2 $ same as the predictive set
+XSBTPN top_b_p early_b_buf vx vss sg13_lv_nmos w=8u l=0.13u ng=2 $ same as the predictive set
+XSBTPP top_b_p early_b_bar vx vdda sg13_lv_pmos w=16u l=0.13u ng=4 $ same as the predictive set
 XSBFPN botf_b_p amplify_b_buf voutp vss sg13_lv_nmos w=4u l=0.13u ng=1 $ same as the predictive set
 XSBFPP botf_b_p amplify_b_bar voutp vdda sg13_lv_pmos w=8u l=0.13u ng=2 $ same as the predictive set
 XSBGPN top_b_p amplify_b_buf c1_p vss sg13_lv_nmos w=2u l=0.13u ng=1 $ same as the predictive set
@@ -234,8 +234,8 @@ XSBIFNN vsn sample_b_buf botf_b_n vss sg13_lv_nmos w=6u l=0.13u ng=1 $ same as t
 XSBIFNP vsn sample_b_bar botf_b_n vdda sg13_lv_pmos w=12u l=0.13u ng=2 $ same as the p half
 XSBISNN vsn sample_b_buf bots_b_n vss sg13_lv_nmos w=6u l=0.13u ng=1 $ same as the p half
 XSBISNP vsn sample_b_bar bots_b_n vdda sg13_lv_pmos w=12u l=0.13u ng=2 $ same as the p half
-XSBTNN top_b_n early_b_buf vx vss sg13_lv_nmos w=2u l=0.13u ng=1 $ same as the p half
-XSBTNP top_b_n early_b_bar vx vdda sg13_lv_pmos w=4u l=0.13u ng=2 $ same as the p half
+XSBTNN top_b_n early_b_buf vx vss sg13_lv_nmos w=8u l=0.13u ng=2 $ same as the p half
+XSBTNP top_b_n early_b_bar vx vdda sg13_lv_pmos w=16u l=0.13u ng=4 $ same as the p half
 XSBFNN botf_b_n amplify_b_buf voutn vss sg13_lv_nmos w=4u l=0.13u ng=1 $ same as the p half
 XSBFNP botf_b_n amplify_b_bar voutn vdda sg13_lv_pmos w=8u l=0.13u ng=2 $ same as the p half
 XSBGNN top_b_n amplify_b_buf c1_n vss sg13_lv_nmos w=2u l=0.13u ng=1 $ same as the p half

@@ -25,6 +25,13 @@ rpd pd_source pd 50
 rinp vinp_source vinp 50
 rinn vinn_source vinn 50
 
+* SIMULATOR
+* With pd high the amplifier inputs, the top plates and C1 reach vx only through
+* off switches, and at ss_cold that leakage is too small for the operating point
+* to converge. A 10 GOhm shunt on every node defines them. It moves a 150 fF plate
+* at 0.5 V by under 10 uV in a cycle.
+.option rshunt=1e10
+
 * CONVERTER
 xadc vinp vinn vrefp vrefn iref clk pd hi1 lo1 hi2 lo2 hi3 lo3 hi4 lo4 hi5 lo5 hi6 lo6 flo fmid fhi vdda vddd 0 foupipe
 .include ../ip/foupipe.sp

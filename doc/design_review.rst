@@ -35,8 +35,10 @@ case, its severity, what was done and the test or run that now covers it.
      - Stages 1 and 2 sized for the predictive phase (gm 1.4 mS at ss_hot,
        240 uA for every amplifier).
      - ``mdac1_gain`` loaded by stage 2 and its comparators at every corner;
-       ``make mdac1-predictive-cut`` reruns it with phase 2 cut by 2 ns. The
-       comparison with the model comes with the model.
+       ``make mdac1-predictive-cut`` reruns it at ss_hot with phase 2 cut by
+       2 ns. On commit 968da08 the cut raised the gain error at ss_hot from
+       0.22% in the sign-off run to 0.25% (codes +1 and -1), so the predictive phase has margin.
+       The comparison with the model comes with the model.
    * - R3
      - Data-valid stays high over codes lost at power-down entry, has no reset
        at power-up, and a 40-cycle count lands past 1 us.
@@ -50,9 +52,8 @@ case, its severity, what was done and the test or run that now covers it.
      - serious
      - Mismatch rows at the typical corner only, comparator threshold by
        bisection in one run, stage-1 offset in 6 cycles.
-     - CPU time of each bench at tt and ss_cold in ``doc/cpu_time.md``. The
-       CI time is not recorded yet, because the first full run hung in the
-       earlier wake bench.
+     - CPU time of each bench at tt and ss_cold and the time of the whole
+       ``.ci/run`` (about 89 minutes on 8 cores) in ``doc/cpu_time.md``.
    * - R5
      - A wake bench that takes steady state from its own last codes passes a
        slow tail.

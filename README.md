@@ -32,20 +32,23 @@ The technique follows J. Li and U.-K. Moon, "A 1.8-V 67-mW 10-bit 100-MS/s Pipel
 
 ## Results
 
-All figures come from one `signoff run signoff/foupipe.toml` on a clean clone of commit 9c43bf6 (20 December 2026), on the schematics with estimated wire loads. No block is drawn yet, so no figure comes from an extracted layout. The wake bench of that run hung in two corners and was replaced by the one-transient bench that is now in `tb/wake.sp`, which has not yet run in full.
+All figures come from one `.ci/run` on a clean clone of commit 968da08 (21 December 2026), which ran `signoff run signoff/foupipe.toml` (SIGNOFF OPEN) on the schematics with estimated wire loads. No block is drawn yet, so no figure comes from an extracted layout.
 
 | figure | limit | result | corner | status |
 |---|---|---|---|---|
-| stage-1 residue gain error | at most 0.4% | 4.45% (0.26% tt, 0.26% ss_hot, 0.87% ff_hot) | ss_cold | missed, pending |
-| stage-1 offset after CDS, 30 samples | at most 3 mV | 1.53 mV (main sets differ by up to 1.82 mV) | tt | met on the schematic |
+| stage-1 residue gain error | at most 0.4% | 0.98% (0.33% tt, 0.22% ss_hot, 0.80% ff_hot) | ss_cold | missed, pending |
+| stage-1 offset after CDS, 30 samples | at most 3 mV | 1.76 mV (main sets differ by up to 1.29 mV) | tt | met on the schematic |
 | comparator threshold error, 30 samples | at most 50 mV | 18.25 mV | tt | met |
-| sine code error after gain and offset fit | at most 2 LSB | 3 LSB | tt | missed, pending |
-| sine code error at every corner | at most 3 LSB | 5 LSB (3 tt, 2 ff_hot, no figure at ss_cold) | ss_hot | missed, pending |
-| power at 40 MS/s | at most 6 mW | 4.33 mW | tt | met |
-| amplifier phase margin, least of all loops | at least 60 deg | 20.4 deg (68.7 tt, 54.7 ss_hot, 77.6 ff_hot) | ss_cold | missed, pending |
+| sine code error after gain and offset fit | at most 2 LSB | 1 LSB | tt | met |
+| sine code error at every corner | at most 3 LSB | 2 LSB (1 tt, 1 ss_hot, 1 ff_hot) | ss_cold | met |
+| power at 40 MS/s | at most 6 mW | 4.37 mW | tt | met |
+| wake time after power-down release | at most 1 us | 381 ns (356 tt, 381 ss_hot, 256 ff_hot) | ss_cold | met |
+| analog power-down current | at most 20 uA | 5.87 uA | ff_hot | met |
+| amplifier phase margin, least of all loops | at least 60 deg | 20.9 deg (68.7 tt, 54.8 ss_hot, 77.5 ff_hot) | ss_cold | missed, pending |
 | bias start-up after release and supply ramp | at most 500 ns | 282 ns | ss_cold | met |
-| wake time, power-down current | 1 us, 20 uA | no figure yet | | pending |
 | model rows, logic bench, flow | | not built | | pending |
+
+The sine bench evaluates the ideal quantizer at the instant where the top-plate switch of the sampling main set opens, less the lag of the voltage across Cs behind the input pins, which the same run measures (0.32 ns at tt, 1.84 ns at ss_cold). `doc/sine_timing.md` tells how that instant was found.
 
 ![Codes of the 32-sample sine at tt against the ideal quantizer](doc/sine_tt.png)
 
@@ -60,7 +63,7 @@ make sine            # the whole converter converts a 32-sample sine at tt (CORN
 make test            # unit tests, then signoff run on every configuration in signoff/
 ```
 
-`make sine` prints the 32 codes, the code error after a gain and offset fit and the power, and writes `build/sine/sine_tt.png` (codes against the ideal quantizer). `make bench BENCH=NAME CORNER=tt` runs one bench at one corner.
+`make sine` prints the 32 codes, the code error after a gain and offset fit and the power, and writes `build/sine/sine_tt.png` (codes against the ideal quantizer). `make bench BENCH=NAME CORNER=tt` runs one bench at one corner. Two longer runs stay outside CI and are recorded in `doc/`: `make ramp-peaks` (each stage's peak output in a full-scale ramp at ss_cold) and `make mdac1-predictive-cut` (`mdac1_gain` at ss_hot with phase 2 cut by 2 ns).
 
 The project needs ngspice 45 with XSPICE and d_cosim, Icarus Verilog, Python 3 with NumPy (pytest and matplotlib are installed by `.ci/run`), the IHP SG13G2 PDK under `$PDK_ROOT`, and `signoff`, the sign-off tool of this design flow (`signoff help`). `signoff run signoff/foupipe.toml` judges every row of the specification. Only a run that ends with SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed, with its reason, in `signoff/pending`.
 

@@ -79,11 +79,12 @@ def tracking_lag(time, vin, plates, instants, owners):
     if np.ptp(tracked) < FULL_SCALE / 4:
         raise MeasureError("the sampling capacitors span less than a quarter of full scale")
     lags = np.arange(-LAG_SPAN, LAG_SPAN + LAG_STEP / 2, LAG_STEP)
-    residues = []
+    residues, slopes = [], []
     for lag in lags:
         delayed = sample(time, vin, reads - lag)
         slope, intercept = np.polyfit(delayed, tracked, 1)
         residues.append(np.sqrt(np.mean((tracked - slope * delayed - intercept) ** 2)))
+        slopes.append(slope)
     best = int(np.argmin(residues))
     if lags[best] < 0:
         raise MeasureError(f"the sampling capacitors lead the input by {-lags[best] * 1e9:.2f} ns")
@@ -91,9 +92,8 @@ def tracking_lag(time, vin, plates, instants, owners):
         raise MeasureError(f"the sampling capacitors lag the input by more than {LAG_SPAN * 1e9:.1f} ns")
     if residues[best] > LSB:
         raise MeasureError(f"the sampling capacitors do not follow the input ({residues[best] * 1e3:.2f} mV rms)")
-    slope = np.polyfit(sample(time, vin, reads - lags[best]), tracked, 1)[0]
-    if not 0.9 < slope < 1.1:
-        raise MeasureError(f"the sampling capacitors follow the input with a gain of {slope:.3f}, not 1")
+    if not 0.9 < slopes[best] < 1.1:
+        raise MeasureError(f"the sampling capacitors follow the input with a gain of {slopes[best]:.3f}, not 1")
     return float(lags[best])
 
 

@@ -16,7 +16,7 @@ def measure(table, vdd, period):
     if codes.size < SAMPLES:
         raise MeasureError(f"only {codes.size} samples have a code in the record, {SAMPLES} are needed")
     chosen = slice(codes.size - SAMPLES, codes.size)
-    instants, owners, codes = instants[chosen], owners[chosen], codes[-SAMPLES:]
+    instants, owners, codes = instants[chosen], owners[chosen], codes[chosen]
     lag = conversion.tracking_lag(table["time"], table["vin"], [table["plate_a"], table["plate_b"]],
                                   instants, owners)
     vin = sample(table["time"], table["vin"], instants - lag)

@@ -80,13 +80,15 @@ case, its severity, what was done and the test or run that now covers it.
      - Taking the clock edge as the sampling instant costs 2 LSB of code error
        at 3.75 MHz.
      - moderate
-     - The sine bench takes the instant at which the top-plate switch of the
-       sampling main set opens, less the lag of the voltage across Cs behind
-       the input pins, measured in the same run. The case holds: the
-       master-switch gate alone gave 3 LSB at tt, see ``doc/sine_timing.md``.
+     - The sine bench takes one instant for both main sets, the mean delay of
+       their top-plate switches after the falling clk edge, less the lag of
+       the voltage across Cs behind the input pins, measured in the same run.
+       A skew between the sets shows as code error and is printed. The case
+       holds: the master-switch gate alone gave 3 LSB at tt, see
+       ``doc/sine_timing.md``.
      - ``tests/test_sine.py`` (0.3, 0.8 and 1.6 ns lags, codes later than the
-       capacitors, swapped main sets, missing probe); ``sine`` at every
-       corner.
+       capacitors, 50 ps of skew in either set, swapped main sets, missing
+       probe); ``sine`` at every corner.
    * - R9
      - The logic draws nothing from VDDD inside ngspice, and the comparator
        outputs drive it unloaded.
@@ -105,9 +107,10 @@ case, its severity, what was done and the test or run that now covers it.
        only positive ones. A slow reference path for code +1 in set A would
        pass unseen.
      - serious
-     - ``mdac1_gain`` runs the 32-level order twice, with one extra sample
-       between the passes, so that each main set receives every level. The
-       post script fails when a set and region has fewer than 4 points.
+     - ``mdac1_gain`` sends the 32 levels once, in pairs taken from
+       alternate ends with every other pair swapped, so that each main set
+       receives levels from both ends and at least 4 in each decision region.
+       The post script fails when a set and region has fewer than 4 points.
      - ``mdac1_gain`` at every corner; ``tests/test_mdac1_gain.py``.
    * - S2
      - The loop bench omitted the least stable loops: the common mode at
@@ -121,3 +124,215 @@ case, its severity, what was done and the test or run that now covers it.
        margin. The case holds: the stage-2 predictive loop at code 0 is the
        least stable one, and the row is missed at ss_cold and ss_hot.
      - ``loop`` at every corner; the row stands in ``signoff/pending``.
+
+Review of the first whole converter
+-----------------------------------
+
+The first converter that converted a sine at tt was read as a designer reads a
+netlist, with runs of ``loop``, ``mdac1_gain``, ``ramp_peaks``, ``amp_window``
+and the sine bench at ss_cold and tt. The rows below give what was found and
+where each case stands on this netlist.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - V1
+     - Cs sampled against ``vx`` and gave the common mode a gain of two at
+       codes +1 and -1. ``make ramp-peaks`` at ss_cold took stages 3 to 6
+       below 0.27 V, stage 6 to 0.029 V.
+     - serious
+     - Float sampling in ``mdac``: Cs has its own top node, joined to the
+       other half's while sampling, and is split in two halves that go to
+       opposite references at code 0. The common-mode gain of the plain
+       stages is one, but a code-independent shift of +20 mV (tt) and +8 mV
+       (ss_cold) a stage remains, see
+       ``doc/failures/mdac_common_mode_gain.md``. Stages 1 and 2 keep the
+       first structure, because float sampling there raised the gain error
+       at tt from 0.38% to 1.55%, see
+       ``doc/failures/mdac_cds_float_sampling.md``.
+     - Rows ``stage_window_low`` and ``stage_window_high`` on the sine at
+       every corner (0.329 to 0.783 V over the four corners before this
+       landing's CI run); ``mdac1_gain`` prints stage 1's extremes, which
+       reach 0.865 V at tt at full scale; ``make stage-check`` (stage 3
+       loaded by stage 4). The shift and stages 1 and 2 stand in
+       ``signoff/pending``.
+   * - V2
+     - The DAC switches followed the SR latches, which hold the previous
+       decision until the StrongARM resolves.
+     - serious
+     - Each comparator has a ``done`` output (the XOR of its latch inputs,
+       delayed). The plain stages enable their reference switches on the
+       amplify phase and both ``done``. On the float-sampling copy of
+       ``mdac_cds``, gating the predictive set on ``done`` moved the main
+       residue by under 0.1 mV at tt. The committed ``mdac_cds`` is not yet
+       gated.
+     - ``stage_check`` puts every sample after the opposite code;
+       ``mdac1_gain`` with its alternating ramp; the monotonic ramp
+       (``--at monotonic=1``) at ss_cold has not been recorded yet.
+   * - V3
+     - In-loop transmission gates near mid-rail have about 0.1 V of
+       overdrive at ss_cold, which holds the least loop margin at 20.9 deg.
+     - serious
+     - A bootstrap cell of 11 transistors was tried alone, on a copy, with a
+       4 um switch at a 0.83 V channel (1.03 V of gate drive and 280 ohm at
+       ss_cold). It exceeds VDD across several devices at ff_hot (up to
+       1.94 V gate to bulk), and a boosted NMOS at the summing node would
+       carry about 6 fC of channel charge, so no stage uses it yet.
+     - ``loop`` at every corner; ``amplifier_phase_margin`` stands in
+       ``signoff/pending``.
+   * - V4
+     - The amplifier's least gain over the window was 30.2 dB at ff_hot.
+     - serious
+     - Wider NMOS cascode, wider PMOS source, and a cascode bias
+       that tracks the cascode. The least gain rose at every corner, to
+       39.8, 43.5, 37.3 and 36.2 dB (tt, ss_cold, ss_hot, ff_hot), see
+       ``doc/failures/amp_window_ends.md``.
+     - ``amp_window`` at every corner, row ``amplifier_gain``, which stands
+       in ``signoff/pending``.
+   * - V5
+     - ``fitted_error`` dropped codes 0 and 255.
+     - serious
+     - All 32 samples count.
+     - ``tests/test_sine.py`` (one sample forced to 0).
+   * - V6
+     - An unsettled bias output scored exactly the 500 ns limit, and the
+       supply-ramp case was not judged.
+     - serious
+     - ``settle_ns`` is the worse of both cases, an unsettled output fails,
+       and final values come from at least 2 us after the release.
+     - ``tests/test_bias_start.py``; ``bias_start`` at every corner.
+   * - V7
+     - A slope fit with a free intercept hides a reference step and end
+       compression.
+     - serious
+     - ``gain_error_pct`` is the larger of the slope error and the worst
+       deviation from 2 Vin - 0.5 V x code after one offset per main set.
+     - ``tests/test_mdac1_gain.py`` (0.496 V step, 5 mV compression).
+   * - V8
+     - The d_cosim wrapper held every unknown bit at its old level.
+     - moderate
+     - Only clk is held. The sine deck writes each code bit, and a bit at
+       mid-rail in a judged code fails the post script.
+     - ``tests/test_sine.py``.
+   * - V9
+     - The comparator's bias follows the input common mode, and it was run
+       only at 0.55 V.
+     - moderate
+     - Not run yet. It waits for the common mode of stages 1 and 2.
+     - Listed in ``signoff/pending`` under ``crossings``.
+   * - V10
+     - Each code was judged at its own set's instant, which hid the skew
+       between the main sets.
+     - moderate
+     - One instant for both sets, and ``skew_ps`` printed.
+     - ``tests/test_sine.py``; ``sine`` at every corner.
+   * - V11
+     - The converter bench decoupled its references at the ideal source.
+     - moderate
+     - ``tb/references.sp`` in every bench except ``loop``, which still has
+       its own copy of the same network.
+     - Reading the decks.
+   * - V12
+     - The loop replicas were hand copies with stale switch sizes.
+     - moderate
+     - The plain replica instantiates the cell's own ``mdac_network``. The
+       stage-1 and stage-2 replicas are still copies, until those stages
+       get their set subcircuit.
+     - ``loop`` at every corner.
+   * - V13
+     - The first full run took 630 CPU-minutes and 89 minutes of wall time.
+     - serious
+     - ``mdac1_gain`` in one pass (20 min a run against 42). The wake bench
+       did not get faster. The measured run is in ``doc/cpu_time.md``.
+     - ``doc/cpu_time.md``, with each landing.
+   * - V14
+     - ``make sine`` failed at the end on a fresh machine for lack of
+       matplotlib.
+     - moderate
+     - ``make sine`` checks the tools and installs its packages first.
+     - Running ``make sine`` first on a fresh machine.
+   * - V15
+     - Clock-generator margins were measured at tt only.
+     - minor
+     - Not run yet.
+     - Listed in ``signoff/pending`` under ``crossings``.
+
+Review of the second-cut stage plan
+-----------------------------------
+
+The plan for the stage structure was read before its circuits changed, by a
+reader who had no part in it and saw only the specification, the architecture
+and the plan, and who worked each case with numbers.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - N1
+     - With the input common mode at 0.575 V the outputs must span 0.245 to
+       0.855 V, while four saturation voltages at ss_hot leave about 0.34 to
+       0.75 V.
+     - serious
+     - The amplifier now holds its NMOS pair in saturation at 0.27 V at every
+       corner. The saturation voltages asked for (110 and 130 mV at 85 C)
+       are below what the devices give at 240 uA (161 to 175 mV for the
+       input).
+     - ``amp_window`` prints the least gain for input common modes of 0.525
+       and 0.575 V as well; ``amplifier_gain`` stands in ``signoff/pending``.
+   * - N2
+     - Shorted floating Cs bottoms at code 0 make the T pair a leaky
+       integrator, 23 mV of shift after 40 code-0 samples.
+     - serious
+     - Each Cs is split in two halves that go to opposite references at
+       code 0, so the mean of the bottoms is 0.55 V at every code.
+     - ``make stage-check`` shows the shift the same at every code. The
+       40-sample case has not been run.
+   * - N3
+     - A booster shared by many switches loses its boost to their gates.
+     - serious
+     - One booster per switch or pair, with the boost capacitor at least nine
+       times its load.
+     - Comes with the boosted switches, listed under ``boosted_switches``.
+   * - N4
+     - Booster devices see more than VDD.
+     - moderate
+     - The cell tested alone exceeds VDD at ff_hot, see V3.
+     - Comes with the boosted switches.
+   * - N5
+     - Each switch pole at five times the crossing costs about 11 deg, and
+       before ``done`` the floating Cs raises the feedback factor.
+     - moderate
+     - The stage-6 replica uses the cell's own network. The case with Cs
+       floating is not in the replicas yet.
+     - ``loop`` at every corner.
+   * - N6
+     - An AC loop bench cannot linearise a boosted switch.
+     - moderate
+     - A 1 MH inductor to the boosted gate was tried on a copy. It goes into
+       ``loop`` with the boosted switches.
+     - Comes with the boosted switches.
+   * - N7
+     - A NAND ``done`` rises on the common rise of both StrongARM outputs,
+       and a comparator that never decides leaves the Cs bottoms floating.
+     - moderate
+     - ``done`` is the XOR. The deadline that forces code 0 is not built.
+     - The deadline is listed in ``signoff/pending`` under
+       ``decision_deadline``.
+   * - N8
+     - With boosters the ledger would reach about 727 CPU-minutes against
+       487.
+     - serious
+     - No boosters yet. ``mdac1_gain`` runs one pass. The measured time of
+       every bench and of the whole run is in ``doc/cpu_time.md``.
+     - ``doc/cpu_time.md``, with each landing.

@@ -4,7 +4,7 @@
 XMPDN pdb pd vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 XMPDP pdb pd vdda vdda sg13_lv_pmos w=1u l=0.13u ng=1
 XMSH iref pd vss vss sg13_lv_nmos w=2u l=0.13u ng=1 $ sinks IREF at a few mV, which turns every NMOS mirror off
-XMUP1 vbp pdb vdda vdda sg13_lv_pmos w=4u l=0.13u ng=2 $ vbp carries about 25 pF of amplifier gates
+XMUP1 vbp pdb vdda vdda sg13_lv_pmos w=4u l=0.13u ng=2 $ vbp carries about 40 pF of amplifier gates
 XMUP2 vbpc pdb vdda vdda sg13_lv_pmos w=2u l=0.13u ng=1 $ vbpc is also pulled through XR1
 XMDN1 vbnc pd vss vss sg13_lv_nmos w=2u l=0.13u ng=1
 
@@ -20,12 +20,15 @@ XMN0 nref iref vss vss sg13_lv_nmos w=4.1u l=1u ng=2 $ 10 uA, trimmed for 240 uA
 XMN1C vbpc iref nsink vss sg13_lv_nmos w=64u l=0.5u ng=16 $ 8 x XMN0C
 XMN1 nsink iref vss vss sg13_lv_nmos w=32u l=1u ng=16 $ 80 uA
 XR1 vbp vbpc vss rppd w=1u l=9u b=0 $ 0.2 V at 80 uA
-XMP1 pref vbp vdda vdda sg13_lv_pmos w=80u l=0.8u ng=8 $ 10 um fingers like the amplifier source, ratio 1:3
+XMP1 pref vbp vdda vdda sg13_lv_pmos w=120u l=0.8u ng=12 $ 10 um fingers like the amplifier source, ratio 1:3
 XMP1C vbp vbpc pref vdda sg13_lv_pmos w=70u l=0.3u ng=7 $ amplifier cascode at about its current density
 
 * NMOS CASCODE BIAS
-XMP2 vbnc vbp vdda vdda sg13_lv_pmos w=40u l=0.8u ng=4 $ 40 uA, enough to charge 6 pF of cascode gates in time
-XMN2 vbnc vbnc vss vss sg13_lv_nmos w=5u l=1u ng=2 $ 0.48 V at tt, which holds the amplifier input drain near 0.15 V
+* A copy of the amplifier cascode at its current density sits on a short device in the linear region, so
+* vbnc is the cascode's own Vgs plus that drop, and the input drain stays near 0.16 V at every corner.
+XMP2 vbnc vbp vdda vdda sg13_lv_pmos w=60u l=0.8u ng=6 $ 40 uA, enough to charge 4 pF of cascode gates in time
+XMN2 vbnc vbnc nbot vss sg13_lv_nmos w=40u l=0.3u ng=4 $ amplifier cascode scaled 1:6
+XMN3 nbot vbnc vss vss sg13_lv_nmos w=12u l=0.13u ng=1 $ sets the input drain, 0.15 to 0.17 V across corners
 
 * TOP-PLATE REFERENCE
 Xreplica vx vx vbp vbpc vbnc vdda vss amp

@@ -1,4 +1,4 @@
-.subckt comparator inp inn refp1 refn1 refp2 refn2 sample early strobe q qb vdda vddd vss
+.subckt comparator inp inn refp1 refn1 refp2 refn2 sample early strobe q qb done vdda vddd vss
 
 * SWITCH TIMING
 * The bottom plates move to the rails only after both halves of every sampling gate are off,
@@ -130,5 +130,28 @@ XMLB3 qb resetn vddd vddd sg13_lv_pmos w=1.5u l=0.13u ng=1 $ nand, drives the ou
 XMLB4 qb q vddd vddd sg13_lv_pmos w=1.5u l=0.13u ng=1 $ nand
 XCWQ q vss cparasitic c=2f
 XCWQB qb vss cparasitic c=2f
+
+* DECISION DONE
+* The XOR of the two latch inputs is high only once one side has regenerated. Both inputs fall
+* together for a moment if the common rise of the StrongARM outputs crosses their trip point,
+* and a NAND would then flag a decision that has not been made. Two inverters delay done until
+* qb, which follows q through the second NAND, has settled.
+XMDSN setn_bar setn vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+XMDSP setn_bar setn vddd vddd sg13_lv_pmos w=0.6u l=0.13u ng=1
+XMDRN resetn_bar resetn vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+XMDRP resetn_bar resetn vddd vddd sg13_lv_pmos w=0.6u l=0.13u ng=1
+XMXN1 decided setn xorm1 vss sg13_lv_nmos w=0.6u l=0.13u ng=1 $ aoi22, series pairs widened to match
+XMXN2 xorm1 resetn vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1
+XMXN3 decided setn_bar xorm2 vss sg13_lv_nmos w=0.6u l=0.13u ng=1
+XMXN4 xorm2 resetn_bar vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1
+XMXP1 xorp setn vddd vddd sg13_lv_pmos w=1.2u l=0.13u ng=1
+XMXP2 xorp resetn vddd vddd sg13_lv_pmos w=1.2u l=0.13u ng=1
+XMXP3 decided setn_bar xorp vddd sg13_lv_pmos w=1.2u l=0.13u ng=1
+XMXP4 decided resetn_bar xorp vddd sg13_lv_pmos w=1.2u l=0.13u ng=1
+XMDD1N decided_bar decided vss vss sg13_lv_nmos w=0.3u l=0.5u ng=1 $ long, so done trails qb by about 100 ps
+XMDD1P decided_bar decided vddd vddd sg13_lv_pmos w=0.6u l=0.5u ng=1
+XMDD2N done decided_bar vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ drives the dac enable of its stage
+XMDD2P done decided_bar vddd vddd sg13_lv_pmos w=1u l=0.13u ng=1
+XCWDN done vss cparasitic c=2f
 
 .ends comparator

@@ -10,6 +10,8 @@ Vload vddl 0 PWL(0 0 1u {vdd})
 
 * REFERENCE CURRENT AND POWER-DOWN
 * pd follows the ramp, is released at 1.05 us, held again from 1.55 us to 1.70 us and released.
+* The record runs 2.3 us past the last release, because the final values are read
+* in its last 100 ns and must lie at least 2 us after the release.
 Iref 0 irefsrc 10u
 Rref irefsrc iref 50
 Vpd pdsrc 0 PWL(0 0 1u {hold*vdd} 1.05u {hold*vdd} 1.0501u 0 1.55u 0 1.5501u {vdd} 1.7u {vdd} 1.7001u 0)
@@ -70,7 +72,7 @@ set wr_singlescale
 set wr_vecnames
 
 * POWER-DOWN HELD THROUGH THE RAMP
-tran 1n 2.3u
+tran 1n 4u
 let supply = v(vdda)
 let powerdown = v(pd)
 let ibias = i(Vbias)
@@ -80,7 +82,7 @@ wrdata bias_start.txt supply powerdown vbp vbpc vbnc vx ibias iload
 * POWER-DOWN LOW THROUGH THE RAMP
 alterparam hold=0
 reset
-tran 1n 2.3u
+tran 1n 4u
 let supply = v(vdda)
 let powerdown = v(pd)
 let ibias = i(Vbias)

@@ -9,18 +9,14 @@ Vpd pd_source 0 pwl(0 {vdd} 0.5n {vdd} 0.6n 0)
 Rpd pd_source pd 50
 Xclock clk pd p1 p1e p2 p2e p1a p1b vddd 0 clockgen
 
-* REFERENCES
-Vrefp vrefp_source 0 0.8
-Rrefp vrefp_source vrefp 50
-Vrefn vrefn_source 0 0.3
-Rrefn vrefn_source vrefn 50
+.include references.sp
 
 * +125 MV COMPARATOR
 Vhip hip_source 0 0.55
 Rhip hip_source hip 50
 Vhin hin_source 0 0.55
 Rhin hin_source hin 50
-Xhigh hip hin vrefp vrefn vrefn vrefn p1 p1e p2 qh qbh vdda vddd 0 comparator
+Xhigh hip hin vrefp vrefn vrefn vrefn p1 p1e p2 qh qbh doneh vdda vddd 0 comparator
 XCqh qh 0 cparasitic c=5f
 XCqbh qbh 0 cparasitic c=5f
 XNqh qh_load qh 0 0 sg13_lv_nmos w=0.15u l=0.13u ng=1
@@ -33,7 +29,7 @@ Vlop lop_source 0 0.55
 Rlop lop_source lop 50
 Vlon lon_source 0 0.55
 Rlon lon_source lon 50
-Xlow lop lon vrefn vrefp vrefn vrefn p1 p1e p2 ql qbl vdda vddd 0 comparator
+Xlow lop lon vrefn vrefp vrefn vrefn p1 p1e p2 ql qbl donel vdda vddd 0 comparator
 XCql ql 0 cparasitic c=5f
 XCqbl qbl 0 cparasitic c=5f
 XNql ql_load ql 0 0 sg13_lv_nmos w=0.15u l=0.13u ng=1

@@ -1,14 +1,8 @@
-* SUPPLIES AND REFERENCES
-* The references come from an off-chip buffer with about 10 ohm of output
-* resistance and 1 nF of decoupling at the package.
+* SUPPLIES
 vdda vdda 0 {vdd}
 vddd vddd 0 {vdd}
-vrefp_source vrefp_buffer 0 0.80
-rrefp vrefp_buffer vrefp 10
-crefp vrefp_buffer 0 1n
-vrefn_source vrefn_buffer 0 0.30
-rrefn vrefn_buffer vrefn 10
-crefn vrefn_buffer 0 1n
+
+.include references.sp
 
 * BIAS CURRENT
 * 10 uA into the pin from a source with 10 Mohm and 1 pF of its own.

@@ -176,42 +176,16 @@ XSZP bots_p zero_bar bots_n vdda sg13_lv_pmos w=4u l=0.13u ng=2
 .ends
 
 * PLAIN REPLICA
-* One plain stage, whose top plates are the amplifier inputs.
+* One plain stage built from the cell's own network, amplifying with both comparators done.
+* code=1 puts hi and lo high, code=0 only lo. A 1 MH inductor sets each amplifier input at its
+* trip point and is open from 100 kHz up.
 .subckt plain_replica aout_p aout_n out_p out_n up up_bar down down_bar zero zero_bar vrefp vrefn vx vcm vbp vbpc vbnc vdda vddd vss
-XAP top_p aout_p vbp vbpc vbnc vdda vss amp
-LDCP aout_p top_p 1meg
-XCFP top_p botf_p cap_cmim w=8.1u l=8.1u
-XCSP top_p bots_p cap_cmim w=8.1u l=8.1u
-XSFPN botf_p vddd out_p vss sg13_lv_nmos w=4u l=0.13u ng=1
-XSFPP botf_p vss out_p vdda sg13_lv_pmos w=8u l=0.13u ng=2
-XSRPP bots_p up_bar vrefp vdda sg13_lv_pmos w=4u l=0.13u ng=1
-XSRNP bots_p down vrefn vss sg13_lv_nmos w=2u l=0.13u ng=1
-XSIFPN vcm vss botf_p vss sg13_lv_nmos w=4u l=0.13u ng=1
-XSIFPP vcm vddd botf_p vdda sg13_lv_pmos w=8u l=0.13u ng=2
-XSISPN vcm vss bots_p vss sg13_lv_nmos w=4u l=0.13u ng=1
-XSISPP vcm vddd bots_p vdda sg13_lv_pmos w=8u l=0.13u ng=2
-XSTPN top_p vss vx vss sg13_lv_nmos w=2u l=0.13u ng=1
-XSTPP top_p vddd vx vdda sg13_lv_pmos w=4u l=0.13u ng=2
-XWTOPP top_p vss cparasitic c=5f
-XWOUTP out_p vss cparasitic c=10f
-XAN top_n aout_n vbp vbpc vbnc vdda vss amp
-LDCN aout_n top_n 1meg
-XCFN top_n botf_n cap_cmim w=8.1u l=8.1u
-XCSN top_n bots_n cap_cmim w=8.1u l=8.1u
-XSFNN botf_n vddd out_n vss sg13_lv_nmos w=4u l=0.13u ng=1
-XSFNP botf_n vss out_n vdda sg13_lv_pmos w=8u l=0.13u ng=2
-XSRPN bots_n down_bar vrefp vdda sg13_lv_pmos w=4u l=0.13u ng=1
-XSRNN bots_n up vrefn vss sg13_lv_nmos w=2u l=0.13u ng=1
-XSIFNN vcm vss botf_n vss sg13_lv_nmos w=4u l=0.13u ng=1
-XSIFNP vcm vddd botf_n vdda sg13_lv_pmos w=8u l=0.13u ng=2
-XSISNN vcm vss bots_n vss sg13_lv_nmos w=4u l=0.13u ng=1
-XSISNP vcm vddd bots_n vdda sg13_lv_pmos w=8u l=0.13u ng=2
-XSTNN top_n vss vx vss sg13_lv_nmos w=2u l=0.13u ng=1
-XSTNP top_n vddd vx vdda sg13_lv_pmos w=4u l=0.13u ng=2
-XWTOPN top_n vss cparasitic c=5f
-XWOUTN out_n vss cparasitic c=10f
-XSZN bots_p zero bots_n vss sg13_lv_nmos w=2u l=0.13u ng=1
-XSZP bots_p zero_bar bots_n vdda sg13_lv_pmos w=4u l=0.13u ng=2
+XNETWORK vcm vcm out_p out_n sum_p sum_n up up_bar vddd vss vddd vddd vss vss vddd
++ vrefp vrefn vx vdda vddd vss mdac_network
+XAP sum_p aout_p vbp vbpc vbnc vdda vss amp
+LDCP aout_p sum_p 1meg
+XAN sum_n aout_n vbp vbpc vbnc vdda vss amp
+LDCN aout_n sum_n 1meg
 .ends
 
 * STAGE-1 PREDICTIVE INTO STAGE 2 SAMPLING
@@ -226,8 +200,8 @@ xwn1 bn1 0 cparasitic c=15f
 * Stage 2 samples on its predictive set and amplifies on its main set, and its comparators sample.
 xload1 bp1 bn1 s2sp1 s2sn1 s2p1 s2n1 0 vddd vddd 0 vddd vddd vddd 0 0 0 vddd 0 0 0
 + vrefp vrefn vx vbp vbpc vbnc vdda vddd 0 mdac_cds
-xcomp1h bp1 bn1 vrefp vrefn vrefn vrefn vddd vddd 0 h1 hb1 vdda vddd 0 comparator
-xcomp1l bp1 bn1 vrefn vrefp vrefn vrefn vddd vddd 0 l1 lb1 vdda vddd 0 comparator
+xcomp1h bp1 bn1 vrefp vrefn vrefn vrefn vddd vddd 0 h1 hb1 dh1 vdda vddd 0 comparator
+xcomp1l bp1 bn1 vrefn vrefp vrefn vrefn vddd vddd 0 l1 lb1 dl1 vdda vddd 0 comparator
 
 * STAGE-1 MAIN INTO STAGE 2 SAMPLING
 xmain2 ap2 an2 bp2 bn2 up up_bar down down_bar zero zero_bar
@@ -241,8 +215,8 @@ xwn2 bn2 0 cparasitic c=15f
 * Stage 2 samples on its main set and amplifies on its predictive set. Its comparators hold.
 xload2 bp2 bn2 s2sp2 s2sn2 s2p2 s2n2 0 vddd vddd 0 vddd 0 0 vddd vddd vddd 0 0 0 0
 + vrefp vrefn vx vbp vbpc vbnc vdda vddd 0 mdac_cds
-xcomp2h bp2 bn2 vrefp vrefn vrefn vrefn 0 0 0 h2 hb2 vdda vddd 0 comparator
-xcomp2l bp2 bn2 vrefn vrefp vrefn vrefn 0 0 0 l2 lb2 vdda vddd 0 comparator
+xcomp2h bp2 bn2 vrefp vrefn vrefn vrefn 0 0 0 h2 hb2 dh2 vdda vddd 0 comparator
+xcomp2l bp2 bn2 vrefn vrefp vrefn vrefn 0 0 0 l2 lb2 dl2 vdda vddd 0 comparator
 
 * STAGE-2 PREDICTIVE INTO STAGE 3 AMPLIFYING
 xpredictive3 ap3 an3 bp3 bn3 up up_bar down down_bar zero zero_bar
@@ -254,9 +228,9 @@ isn3 0 an3 dc 0 ac {(sel==3)*ki*sign}
 xwp3 bp3 0 cparasitic c=15f
 xwn3 bn3 0 cparasitic c=15f
 * Nothing samples stage 2 in this phase, so only stage 3 and its comparators with open inputs load it.
-xload3 bp3 bn3 s3p3 s3n3 0 vddd vddd 0 0 0 vddd vrefp vrefn vx vbp vbpc vbnc vdda vddd 0 mdac
-xcomp3h bp3 bn3 vrefp vrefn vrefn vrefn 0 0 0 h3 hb3 vdda vddd 0 comparator
-xcomp3l bp3 bn3 vrefn vrefp vrefn vrefn 0 0 0 l3 lb3 vdda vddd 0 comparator
+xload3 bp3 bn3 s3p3 s3n3 0 vddd vddd 0 0 0 0 0 vddd vrefp vrefn vx vbp vbpc vbnc vdda vddd 0 mdac
+xcomp3h bp3 bn3 vrefp vrefn vrefn vrefn 0 0 0 h3 hb3 dh3 vdda vddd 0 comparator
+xcomp3l bp3 bn3 vrefn vrefp vrefn vrefn 0 0 0 l3 lb3 dl3 vdda vddd 0 comparator
 
 * STAGE 6 INTO THE FLASH
 xplain4 ap4 an4 bp4 bn4 up up_bar down down_bar zero zero_bar
@@ -267,9 +241,9 @@ isp4 0 ap4 dc 0 ac {(sel==4)*ki}
 isn4 0 an4 dc 0 ac {(sel==4)*ki*sign}
 xwp4 bp4 0 cparasitic c=15f
 xwn4 bn4 0 cparasitic c=15f
-xflashh bp4 bn4 vrefp vrefn vrefp vrefn vddd vddd 0 fh fhb vdda vddd 0 comparator
-xflashm bp4 bn4 vrefp vrefn vrefn vrefp vddd vddd 0 fm fmb vdda vddd 0 comparator
-xflashl bp4 bn4 vrefn vrefp vrefn vrefp vddd vddd 0 fl flb vdda vddd 0 comparator
+xflashh bp4 bn4 vrefp vrefn vrefp vrefn vddd vddd 0 fh fhb dfh vdda vddd 0 comparator
+xflashm bp4 bn4 vrefp vrefn vrefn vrefp vddd vddd 0 fm fmb dfm vdda vddd 0 comparator
+xflashl bp4 bn4 vrefn vrefp vrefn vrefp vddd vddd 0 fl flb dfl vdda vddd 0 comparator
 
 .control
 set num_threads=1

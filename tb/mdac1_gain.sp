@@ -2,16 +2,13 @@ mdac1_gain: stage-1 main residue over a full-scale stepped ramp
 
 .param tperiod=25n
 .param cut=0
+.param monotonic=0
 
-* SUPPLIES AND REFERENCES
+* SUPPLIES
 vdda vdda 0 {vdd}
 vddd vddd 0 {vdd}
-vrefp_source vrefp_source 0 0.80
-rrefp vrefp_source vrefp 10
-crefp vrefp 0 1n
-vrefn_source vrefn_source 0 0.30
-rrefn vrefn_source vrefn 10
-crefn vrefn 0 1n
+
+.include references.sp
 
 * BIAS
 iref_source 0 iref 10u
@@ -28,73 +25,100 @@ rpd pd_source pd 50
 xclock clk pd p1 p1e p2 p2e p1a p1b vddd 0 clockgen
 
 * INPUT
-* Four flush samples at zero, then the 32 levels from both ends inwards, one more zero so that
-* the main sets swap, and the 32 levels again. Each level is set 1 ns after the previous sample.
-vinp_source vinp_source 0 pwl(
-+ 0.0n 0.550000 26.0n 0.550000 26.1n 0.550000 51.0n 0.550000 51.1n 0.550000 76.0n 0.550000
-+ 76.1n 0.550000 101.0n 0.550000 101.1n 0.300000 126.0n 0.300000 126.1n 0.800000 151.0n 0.800000
-+ 151.1n 0.316129 176.0n 0.316129 176.1n 0.783871 201.0n 0.783871 201.1n 0.332258 226.0n 0.332258
-+ 226.1n 0.767742 251.0n 0.767742 251.1n 0.348387 276.0n 0.348387 276.1n 0.751613 301.0n 0.751613
-+ 301.1n 0.364516 326.0n 0.364516 326.1n 0.735484 351.0n 0.735484 351.1n 0.380645 376.0n 0.380645
-+ 376.1n 0.719355 401.0n 0.719355 401.1n 0.396774 426.0n 0.396774 426.1n 0.703226 451.0n 0.703226
-+ 451.1n 0.412903 476.0n 0.412903 476.1n 0.687097 501.0n 0.687097 501.1n 0.429032 526.0n 0.429032
-+ 526.1n 0.670968 551.0n 0.670968 551.1n 0.445161 576.0n 0.445161 576.1n 0.654839 601.0n 0.654839
-+ 601.1n 0.461290 626.0n 0.461290 626.1n 0.638710 651.0n 0.638710 651.1n 0.477419 676.0n 0.477419
-+ 676.1n 0.622581 701.0n 0.622581 701.1n 0.493548 726.0n 0.493548 726.1n 0.606452 751.0n 0.606452
-+ 751.1n 0.509677 776.0n 0.509677 776.1n 0.590323 801.0n 0.590323 801.1n 0.525806 826.0n 0.525806
-+ 826.1n 0.574194 851.0n 0.574194 851.1n 0.541935 876.0n 0.541935 876.1n 0.558065 901.0n 0.558065
-+ 901.1n 0.550000 926.0n 0.550000 926.1n 0.300000 951.0n 0.300000 951.1n 0.800000 976.0n 0.800000
-+ 976.1n 0.316129 1001.0n 0.316129 1001.1n 0.783871 1026.0n 0.783871 1026.1n 0.332258 1051.0n 0.332258
-+ 1051.1n 0.767742 1076.0n 0.767742 1076.1n 0.348387 1101.0n 0.348387 1101.1n 0.751613 1126.0n 0.751613
-+ 1126.1n 0.364516 1151.0n 0.364516 1151.1n 0.735484 1176.0n 0.735484 1176.1n 0.380645 1201.0n 0.380645
-+ 1201.1n 0.719355 1226.0n 0.719355 1226.1n 0.396774 1251.0n 0.396774 1251.1n 0.703226 1276.0n 0.703226
-+ 1276.1n 0.412903 1301.0n 0.412903 1301.1n 0.687097 1326.0n 0.687097 1326.1n 0.429032 1351.0n 0.429032
-+ 1351.1n 0.670968 1376.0n 0.670968 1376.1n 0.445161 1401.0n 0.445161 1401.1n 0.654839 1426.0n 0.654839
-+ 1426.1n 0.461290 1451.0n 0.461290 1451.1n 0.638710 1476.0n 0.638710 1476.1n 0.477419 1501.0n 0.477419
-+ 1501.1n 0.622581 1526.0n 0.622581 1526.1n 0.493548 1551.0n 0.493548 1551.1n 0.606452 1576.0n 0.606452
-+ 1576.1n 0.509677 1601.0n 0.509677 1601.1n 0.590323 1626.0n 0.590323 1626.1n 0.525806 1651.0n 0.525806
-+ 1651.1n 0.574194 1676.0n 0.574194 1676.1n 0.541935 1701.0n 0.541935 1701.1n 0.558065 )
-vinn_source vinn_source 0 pwl(
-+ 0.0n 0.550000 26.0n 0.550000 26.1n 0.550000 51.0n 0.550000 51.1n 0.550000 76.0n 0.550000
-+ 76.1n 0.550000 101.0n 0.550000 101.1n 0.800000 126.0n 0.800000 126.1n 0.300000 151.0n 0.300000
-+ 151.1n 0.783871 176.0n 0.783871 176.1n 0.316129 201.0n 0.316129 201.1n 0.767742 226.0n 0.767742
-+ 226.1n 0.332258 251.0n 0.332258 251.1n 0.751613 276.0n 0.751613 276.1n 0.348387 301.0n 0.348387
-+ 301.1n 0.735484 326.0n 0.735484 326.1n 0.364516 351.0n 0.364516 351.1n 0.719355 376.0n 0.719355
-+ 376.1n 0.380645 401.0n 0.380645 401.1n 0.703226 426.0n 0.703226 426.1n 0.396774 451.0n 0.396774
-+ 451.1n 0.687097 476.0n 0.687097 476.1n 0.412903 501.0n 0.412903 501.1n 0.670968 526.0n 0.670968
-+ 526.1n 0.429032 551.0n 0.429032 551.1n 0.654839 576.0n 0.654839 576.1n 0.445161 601.0n 0.445161
-+ 601.1n 0.638710 626.0n 0.638710 626.1n 0.461290 651.0n 0.461290 651.1n 0.622581 676.0n 0.622581
-+ 676.1n 0.477419 701.0n 0.477419 701.1n 0.606452 726.0n 0.606452 726.1n 0.493548 751.0n 0.493548
-+ 751.1n 0.590323 776.0n 0.590323 776.1n 0.509677 801.0n 0.509677 801.1n 0.574194 826.0n 0.574194
-+ 826.1n 0.525806 851.0n 0.525806 851.1n 0.558065 876.0n 0.558065 876.1n 0.541935 901.0n 0.541935
-+ 901.1n 0.550000 926.0n 0.550000 926.1n 0.800000 951.0n 0.800000 951.1n 0.300000 976.0n 0.300000
-+ 976.1n 0.783871 1001.0n 0.783871 1001.1n 0.316129 1026.0n 0.316129 1026.1n 0.767742 1051.0n 0.767742
-+ 1051.1n 0.332258 1076.0n 0.332258 1076.1n 0.751613 1101.0n 0.751613 1101.1n 0.348387 1126.0n 0.348387
-+ 1126.1n 0.735484 1151.0n 0.735484 1151.1n 0.364516 1176.0n 0.364516 1176.1n 0.719355 1201.0n 0.719355
-+ 1201.1n 0.380645 1226.0n 0.380645 1226.1n 0.703226 1251.0n 0.703226 1251.1n 0.396774 1276.0n 0.396774
-+ 1276.1n 0.687097 1301.0n 0.687097 1301.1n 0.412903 1326.0n 0.412903 1326.1n 0.670968 1351.0n 0.670968
-+ 1351.1n 0.429032 1376.0n 0.429032 1376.1n 0.654839 1401.0n 0.654839 1401.1n 0.445161 1426.0n 0.445161
-+ 1426.1n 0.638710 1451.0n 0.638710 1451.1n 0.461290 1476.0n 0.461290 1476.1n 0.622581 1501.0n 0.622581
-+ 1501.1n 0.477419 1526.0n 0.477419 1526.1n 0.606452 1551.0n 0.606452 1551.1n 0.493548 1576.0n 0.493548
-+ 1576.1n 0.590323 1601.0n 0.590323 1601.1n 0.509677 1626.0n 0.509677 1626.1n 0.574194 1651.0n 0.574194
-+ 1651.1n 0.525806 1676.0n 0.525806 1676.1n 0.558065 1701.0n 0.558065 1701.1n 0.541935 )
+* Four flush samples at zero, then the 32 levels from -0.5 V to +0.5 V differential
+* in one pass, each set 1 ns after the previous sample. Pairs are taken from
+* alternate ends, and every other pair is swapped, so that each main set gets levels
+* from both ends. Twelve levels lie within +-90 mV and ten in each outer region, so
+* every decision region of each set keeps 5 or 6 points when a comparator threshold
+* moves by 30 mV. monotonic=1 sends the same levels in rising order.
+.func level(k) {ternary_fcn(k<10, -0.5 + k*0.34/9, ternary_fcn(k<22, -0.09 + (k-10)*0.18/11, 0.16 + (k-22)*0.34/9))}
+.func change(j) {101n + j*tperiod}
+vmixed mixed 0 pwl(0 0 {change(0)} 0 {change(0)+100p} {level(0)}
++ {change(1)} {level(0)} {change(1)+100p} {level(31)}
++ {change(2)} {level(31)} {change(2)+100p} {level(30)}
++ {change(3)} {level(30)} {change(3)+100p} {level(1)}
++ {change(4)} {level(1)} {change(4)+100p} {level(2)}
++ {change(5)} {level(2)} {change(5)+100p} {level(29)}
++ {change(6)} {level(29)} {change(6)+100p} {level(28)}
++ {change(7)} {level(28)} {change(7)+100p} {level(3)}
++ {change(8)} {level(3)} {change(8)+100p} {level(4)}
++ {change(9)} {level(4)} {change(9)+100p} {level(27)}
++ {change(10)} {level(27)} {change(10)+100p} {level(26)}
++ {change(11)} {level(26)} {change(11)+100p} {level(5)}
++ {change(12)} {level(5)} {change(12)+100p} {level(6)}
++ {change(13)} {level(6)} {change(13)+100p} {level(25)}
++ {change(14)} {level(25)} {change(14)+100p} {level(24)}
++ {change(15)} {level(24)} {change(15)+100p} {level(7)}
++ {change(16)} {level(7)} {change(16)+100p} {level(8)}
++ {change(17)} {level(8)} {change(17)+100p} {level(23)}
++ {change(18)} {level(23)} {change(18)+100p} {level(22)}
++ {change(19)} {level(22)} {change(19)+100p} {level(9)}
++ {change(20)} {level(9)} {change(20)+100p} {level(10)}
++ {change(21)} {level(10)} {change(21)+100p} {level(21)}
++ {change(22)} {level(21)} {change(22)+100p} {level(20)}
++ {change(23)} {level(20)} {change(23)+100p} {level(11)}
++ {change(24)} {level(11)} {change(24)+100p} {level(12)}
++ {change(25)} {level(12)} {change(25)+100p} {level(19)}
++ {change(26)} {level(19)} {change(26)+100p} {level(18)}
++ {change(27)} {level(18)} {change(27)+100p} {level(13)}
++ {change(28)} {level(13)} {change(28)+100p} {level(14)}
++ {change(29)} {level(14)} {change(29)+100p} {level(17)}
++ {change(30)} {level(17)} {change(30)+100p} {level(16)}
++ {change(31)} {level(16)} {change(31)+100p} {level(15)})
+vrising rising 0 pwl(0 0 {change(0)} 0 {change(0)+100p} {level(0)}
++ {change(1)} {level(0)} {change(1)+100p} {level(1)}
++ {change(2)} {level(1)} {change(2)+100p} {level(2)}
++ {change(3)} {level(2)} {change(3)+100p} {level(3)}
++ {change(4)} {level(3)} {change(4)+100p} {level(4)}
++ {change(5)} {level(4)} {change(5)+100p} {level(5)}
++ {change(6)} {level(5)} {change(6)+100p} {level(6)}
++ {change(7)} {level(6)} {change(7)+100p} {level(7)}
++ {change(8)} {level(7)} {change(8)+100p} {level(8)}
++ {change(9)} {level(8)} {change(9)+100p} {level(9)}
++ {change(10)} {level(9)} {change(10)+100p} {level(10)}
++ {change(11)} {level(10)} {change(11)+100p} {level(11)}
++ {change(12)} {level(11)} {change(12)+100p} {level(12)}
++ {change(13)} {level(12)} {change(13)+100p} {level(13)}
++ {change(14)} {level(13)} {change(14)+100p} {level(14)}
++ {change(15)} {level(14)} {change(15)+100p} {level(15)}
++ {change(16)} {level(15)} {change(16)+100p} {level(16)}
++ {change(17)} {level(16)} {change(17)+100p} {level(17)}
++ {change(18)} {level(17)} {change(18)+100p} {level(18)}
++ {change(19)} {level(18)} {change(19)+100p} {level(19)}
++ {change(20)} {level(19)} {change(20)+100p} {level(20)}
++ {change(21)} {level(20)} {change(21)+100p} {level(21)}
++ {change(22)} {level(21)} {change(22)+100p} {level(22)}
++ {change(23)} {level(22)} {change(23)+100p} {level(23)}
++ {change(24)} {level(23)} {change(24)+100p} {level(24)}
++ {change(25)} {level(24)} {change(25)+100p} {level(25)}
++ {change(26)} {level(25)} {change(26)+100p} {level(26)}
++ {change(27)} {level(26)} {change(27)+100p} {level(27)}
++ {change(28)} {level(27)} {change(28)+100p} {level(28)}
++ {change(29)} {level(28)} {change(29)+100p} {level(29)}
++ {change(30)} {level(29)} {change(30)+100p} {level(30)}
++ {change(31)} {level(30)} {change(31)+100p} {level(31)})
+vcommon common 0 0.55
+epmixed vinp_mixed common mixed 0 {0.5*(1-monotonic)}
+eprising vinp_source vinp_mixed rising 0 {0.5*monotonic}
+enmixed vinn_mixed common mixed 0 {-0.5*(1-monotonic)}
+enrising vinn_source vinn_mixed rising 0 {-0.5*monotonic}
 rinp vinp_source vinp 50
 rinn vinn_source vinn 50
-vwindow window 0 pwl(0 0 112.5n 0 112.6n 1 1737.5n 1 1737.6n 0)
+vwindow window 0 pwl(0 0 112.5n 0 112.6n 1 912.5n 1 912.6n 0)
 
 * STAGE 1
 xstage1 vinp vinn s1sp s1sn s1p s1n hi1 hi1b lo1 lo1b p1e p1 p1 p2 p1a p1a p1b p1b p1b p1a
 + vrefp vrefn vx vbp vbpc vbnc vdda vddd 0 mdac_cds
-xcomp1h s1sp s1sn vrefp vrefn vrefn vrefn p1 p1 p2 hi1 hi1b vdda vddd 0 comparator
-xcomp1l s1sp s1sn vrefn vrefp vrefn vrefn p1 p1 p2 lo1 lo1b vdda vddd 0 comparator
+xcomp1h s1sp s1sn vrefp vrefn vrefn vrefn p1 p1 p2 hi1 hi1b done1h vdda vddd 0 comparator
+xcomp1l s1sp s1sn vrefn vrefp vrefn vrefn p1 p1 p2 lo1 lo1b done1l vdda vddd 0 comparator
 xw1p s1p 0 cparasitic c=15f
 xw1n s1n 0 cparasitic c=15f
 
 * STAGE 2 AS LOAD
 xstage2 s1p s1n s2sp s2sn s2p s2n hi2 hi2b lo2 lo2b vddd p2 p2e p1 p1 p1e p2 0 0 0
 + vrefp vrefn vx vbp vbpc vbnc vdda vddd 0 mdac_cds
-xcomp2h s1p s1n vrefp vrefn vrefn vrefn p2 p2e p1 hi2 hi2b vdda vddd 0 comparator
-xcomp2l s1p s1n vrefn vrefp vrefn vrefn p2 p2e p1 lo2 lo2b vdda vddd 0 comparator
+xcomp2h s1p s1n vrefp vrefn vrefn vrefn p2 p2e p1 hi2 hi2b done2h vdda vddd 0 comparator
+xcomp2l s1p s1n vrefn vrefp vrefn vrefn p2 p2e p1 lo2 lo2b done2l vdda vddd 0 comparator
 xload2p s2p 0 cap_cmim w=11.5u l=11.5u
 xload2n s2n 0 cap_cmim w=11.5u l=11.5u
 
@@ -103,9 +127,8 @@ set num_threads=1
 save vinp vinn s1p s1n p1 p1a p1b hi1 lo1 window xstage1.mgate
 * Start from zero with pd held, because the floating plates of the idle sets leave the operating
 * point without a solution.
-tran 200p 1755n uic
+tran 200p 935n uic
 let vin = v(vinp) - v(vinn)
-let residue = v(s1p) - v(s1n)
 let mgate = v(xstage1.mgate)
 let phase1 = v(p1)
 let phase1a = v(p1a)
@@ -115,7 +138,7 @@ let low = v(lo1)
 let measured = v(window)
 set wr_singlescale
 set wr_vecnames
-wrdata mdac1_gain.txt vin residue mgate phase1 phase1a phase1b high low measured
+wrdata mdac1_gain.txt vin s1p s1n mgate phase1 phase1a phase1b high low measured
 rusage totalcputime
 .endc
 .end

@@ -2,15 +2,11 @@ mdac1_offset: stage-1 main residue offsets at zero input
 
 .param tperiod=25n
 
-* SUPPLIES AND REFERENCES
+* SUPPLIES
 vdda vdda 0 {vdd}
 vddd vddd 0 {vdd}
-vrefp_source vrefp_source 0 0.80
-rrefp vrefp_source vrefp 10
-crefp vrefp 0 1n
-vrefn_source vrefn_source 0 0.30
-rrefn vrefn_source vrefn 10
-crefn vrefn 0 1n
+
+.include references.sp
 
 * BIAS
 iref_source 0 iref 10u
@@ -36,16 +32,16 @@ vwindow window 0 pwl(0 0 112.5n 0 112.6n 1 162.5n 1 162.6n 0)
 * STAGE 1
 xstage1 vinp vinn s1sp s1sn s1p s1n hi1 hi1b lo1 lo1b p1e p1 p1 p2 p1a p1a p1b p1b p1b p1a
 + vrefp vrefn vx vbp vbpc vbnc vdda vddd 0 mdac_cds
-xcomp1h s1sp s1sn vrefp vrefn vrefn vrefn p1 p1 p2 hi1 hi1b vdda vddd 0 comparator
-xcomp1l s1sp s1sn vrefn vrefp vrefn vrefn p1 p1 p2 lo1 lo1b vdda vddd 0 comparator
+xcomp1h s1sp s1sn vrefp vrefn vrefn vrefn p1 p1 p2 hi1 hi1b done1h vdda vddd 0 comparator
+xcomp1l s1sp s1sn vrefn vrefp vrefn vrefn p1 p1 p2 lo1 lo1b done1l vdda vddd 0 comparator
 xw1p s1p 0 cparasitic c=15f
 xw1n s1n 0 cparasitic c=15f
 
 * STAGE 2 AS LOAD
 xstage2 s1p s1n s2sp s2sn s2p s2n hi2 hi2b lo2 lo2b vddd p2 p2e p1 p1 p1e p2 0 0 0
 + vrefp vrefn vx vbp vbpc vbnc vdda vddd 0 mdac_cds
-xcomp2h s1p s1n vrefp vrefn vrefn vrefn p2 p2e p1 hi2 hi2b vdda vddd 0 comparator
-xcomp2l s1p s1n vrefn vrefp vrefn vrefn p2 p2e p1 lo2 lo2b vdda vddd 0 comparator
+xcomp2h s1p s1n vrefp vrefn vrefn vrefn p2 p2e p1 hi2 hi2b done2h vdda vddd 0 comparator
+xcomp2l s1p s1n vrefn vrefp vrefn vrefn p2 p2e p1 lo2 lo2b done2l vdda vddd 0 comparator
 xload2p s2p 0 cap_cmim w=11.5u l=11.5u
 xload2n s2n 0 cap_cmim w=11.5u l=11.5u
 
@@ -56,7 +52,6 @@ save vinp vinn s1p s1n p1 p1a p1b hi1 lo1 window xstage1.mgate
 * point without a solution and some mismatch samples then fail to start.
 tran 200p 180n uic
 let vin = v(vinp) - v(vinn)
-let residue = v(s1p) - v(s1n)
 let mgate = v(xstage1.mgate)
 let phase1 = v(p1)
 let phase1a = v(p1a)
@@ -66,7 +61,7 @@ let low = v(lo1)
 let measured = v(window)
 set wr_singlescale
 set wr_vecnames
-wrdata mdac1_offset.txt vin residue mgate phase1 phase1a phase1b high low measured
+wrdata mdac1_offset.txt vin s1p s1n mgate phase1 phase1a phase1b high low measured
 rusage totalcputime
 .endc
 .end

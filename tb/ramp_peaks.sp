@@ -83,9 +83,18 @@ let s5p = v(xadc.s5p)
 let s5n = v(xadc.s5n)
 let s6p = v(xadc.s6p)
 let s6n = v(xadc.s6n)
-let code = 128*v(code7) + 64*v(code6) + 32*v(code5) + 16*v(code4) + 8*v(code3) + 4*v(code2) + 2*v(code1) + v(code0)
+* Each bit is written on its own, because an unknown bit leaves the bridge at
+* 0.5 V and only the least significant one would show in a weighted sum.
+let bit7 = v(code7)
+let bit6 = v(code6)
+let bit5 = v(code5)
+let bit4 = v(code4)
+let bit3 = v(code3)
+let bit2 = v(code2)
+let bit1 = v(code1)
+let bit0 = v(code0)
 set wr_singlescale
 set wr_vecnames
-wrdata ramp_peaks.txt clock s1p s1n s2p s2n s3p s3n s4p s4n s5p s5n s6p s6n code
+wrdata ramp_peaks.txt clock s1p s1n s2p s2n s3p s3n s4p s4n s5p s5n s6p s6n bit7 bit6 bit5 bit4 bit3 bit2 bit1 bit0
 .endc
 .end

@@ -15,3 +15,10 @@ def square(time, period, delay, vdd, high_first=False):
     phase = np.mod(time - delay, period) / period
     high = phase < 0.5
     return np.where(high != high_first, vdd, 0.0) if high_first else np.where(high, vdd, 0.0)
+
+
+def code_bits(code, names):
+    """Columns of the output bits of a code record, named most significant first."""
+    code = np.asarray(code).astype(int)
+    width = len(names)
+    return {name: ((code >> (width - 1 - index)) & 1).astype(float) for index, name in enumerate(names)}

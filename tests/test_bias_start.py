@@ -17,7 +17,7 @@ FINALS = {"vbp": 0.72, "vbpc": 0.52, "vbnc": 0.48, "vx": 0.50}
 SCRIPT = Path(__file__).resolve().parent.parent / "tb" / "post" / "bias_start.py"
 
 
-def record(taus=None, stop=2.3e-6, hold=True, ibias_on=-300e-6, ibias_off=-8e-6, iload_on=-2.88e-3):
+def record(taus=None, stop=4e-6, hold=True, ibias_on=-300e-6, ibias_off=-8e-6, iload_on=-2.88e-3):
     """Outputs that rise from zero to FINALS after each release with time constants taus[name] = (first, second)."""
     taus = taus or {}
     time = np.arange(0, stop, 1e-9)
@@ -65,9 +65,17 @@ def test_slowest_release_wins_in_both_orders(tmp_path):
     assert two == pytest.approx(one, abs=0.5)
 
 
-def test_window_too_short_scores_the_window(tmp_path):
-    settle, _, _, _, _ = measure(record({"vbpc": (200e-9, 50e-9)}), tmp_path)
-    assert settle == pytest.approx((ASSERT - FIRST_RELEASE) * 1e9, abs=1)
+def test_output_that_does_not_settle_in_its_window_fails(tmp_path):
+    with pytest.raises(MeasureError, match="vbpc does not settle within the 50[01] ns from 10[45][09] ns"):
+        measure(record({"vbpc": (200e-9, 50e-9)}), tmp_path)
+
+
+def test_final_values_need_2_us_after_the_release(tmp_path):
+    with pytest.raises(MeasureError, match="ends 2001 ns after the last release, 2100 ns are needed"):
+        measure(record(stop=3.7e-6 + 1e-9), tmp_path)
+    settle, _, _, _, finals = measure(record({"vx": (20e-9, 150e-9)}, stop=4e-6), tmp_path)
+    assert finals["vx"] == pytest.approx(FINALS["vx"], rel=1e-5)
+    assert settle == pytest.approx(150 * np.log(100), abs=2)
 
 
 def test_record_that_never_settles_fails(tmp_path):
@@ -94,18 +102,47 @@ def test_ramp_with_powerdown_low(tmp_path):
     assert bias_start.ramp_settle(table, FINALS) == pytest.approx(1.2e-6 * 1e9 - 990, abs=1.5)
 
 
+def test_ramp_that_does_not_settle_before_power_down_fails(tmp_path):
+    columns = record(hold=False)
+    columns["vbnc"] = np.where(columns["time"] < 1.6e-6, 0.40, FINALS["vbnc"])
+    write_table(tmp_path / "bias_ramp.txt", columns)
+    table = read_table(tmp_path / "bias_ramp.txt", bias_start.COLUMNS)
+    with pytest.raises(MeasureError, match="vbnc does not settle"):
+        bias_start.ramp_settle(table, FINALS)
+
+
 def run_script(folder):
     return subprocess.run([sys.executable, str(SCRIPT), str(folder)], capture_output=True, text=True)
+
+
+def figures_of(folder):
+    result = run_script(folder)
+    assert result.returncode == 0, result.stderr
+    return {name: float(value) for name, value in (line.split(" = ") for line in result.stdout.splitlines())}
 
 
 def test_script_prints_figures(tmp_path):
     write_table(tmp_path / "bias_start.txt", record({"vbp": (100e-9, 20e-9)}))
     write_table(tmp_path / "bias_ramp.txt", record(hold=False))
-    result = run_script(tmp_path)
-    assert result.returncode == 0, result.stderr
-    figures = dict(line.split(" = ") for line in result.stdout.splitlines())
-    assert float(figures["settle_ns"]) == pytest.approx(100 * np.log(100), abs=2)
+    figures = figures_of(tmp_path)
+    assert figures["settle_ns"] == pytest.approx(100 * np.log(100), abs=2)
+    assert figures["release_settle_ns"] == pytest.approx(100 * np.log(100), abs=2)
+    assert figures["ramp_settle_ns"] < 20
     assert set(figures) >= {"settle_ns", "bias_power_mw", "pd_current_ua"}
+
+
+@pytest.mark.parametrize("release_tau, ramp_until", [(60e-9, 1.3e-6), (90e-9, 1.1e-6)])
+def test_settle_is_the_worse_of_release_and_ramp(release_tau, ramp_until, tmp_path):
+    write_table(tmp_path / "bias_start.txt", record({"vbp": (release_tau, 20e-9)}))
+    ramp = record(hold=False)
+    ramp["vbpc"] = np.where(ramp["time"] < ramp_until, 0.45, FINALS["vbpc"])
+    write_table(tmp_path / "bias_ramp.txt", ramp)
+    figures = figures_of(tmp_path)
+    release = release_tau * 1e9 * np.log(100)
+    ramp_settle = ramp_until * 1e9 - 990
+    assert figures["release_settle_ns"] == pytest.approx(release, abs=2)
+    assert figures["ramp_settle_ns"] == pytest.approx(ramp_settle, abs=1.5)
+    assert figures["settle_ns"] == pytest.approx(max(release, ramp_settle), abs=2)
 
 
 def test_missing_file_fails(tmp_path):

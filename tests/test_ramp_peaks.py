@@ -1,8 +1,9 @@
 import numpy as np
 import pytest
 
+import conversion
 import ramp_peaks
-from synthetic import square, write_table
+from synthetic import code_bits, square, write_table
 from wave import MeasureError
 
 PERIOD = ramp_peaks.PERIOD
@@ -36,7 +37,7 @@ def record(planted=(), end=1250e-9):
                     kick = 0.55 + sign * 0.4
                     output[inside] = final + (kick - final) * np.exp(-(time[inside] - end_of_phase + PERIOD / 2) / 0.5e-9)
             table[f"s{stage}{half}"] = output
-    table["code"] = np.clip(np.floor(time / PERIOD), 0, 255)
+    table.update(code_bits(np.clip(np.floor(time / PERIOD), 0, 255), conversion.BIT_NAMES))
     return table
 
 

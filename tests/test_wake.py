@@ -8,10 +8,11 @@ from wave import MeasureError, read_table
 PERIOD = 25e-9
 VDD = 1.2
 ASLEEP = 610e-9
-RELEASE = 806e-9
+RELEASE = 706e-9
+END = RELEASE + 1344e-9
 
 
-def record(tail, stop=2150e-9, reference=240, current=-8e-6, before=lambda t: 0):
+def record(tail, stop=END, reference=240, current=-8e-6, before=lambda t: 0):
     """Steady codes before power-down, then codes that reach `reference` after the release along tail(t) in LSB."""
     time = np.arange(0, stop, 100e-12)
     clock = square(time, PERIOD, 12.5e-9, VDD)
@@ -43,7 +44,7 @@ def test_fast_wake_reads_its_time():
 
 def test_tail_still_off_at_the_end_scores_the_full_window():
     _, result, _ = wake.measure(record(lambda t: 5), VDD)
-    assert result == pytest.approx(2150 - 806, abs=1)
+    assert result == pytest.approx(1344, abs=1)
 
 
 def test_truncated_record_fails():

@@ -5,21 +5,21 @@ module foupipe_cosim (
   output wire [7:0]  code
 );
 
-  // An analog edge that leaves a time point inside the bridge's threshold band
-  // arrives as 0, x, 1, which is two rising edges to the logic. Each bit
-  // therefore holds its last known level while it is unknown.
-  logic [15:0] known = '0;
+  // An analog clock edge that leaves a time point inside the bridge's threshold
+  // band arrives as 0, x, 1, which is two rising edges to the logic. The clock
+  // therefore holds its last known level while it is unknown. The decisions pass
+  // as they are, so an undecided comparator reaches the logic as x.
+  logic clk_known = 1'b0;
 
-  always @(decisions)
-    for (int bit_index = 0; bit_index < 16; bit_index++)
-      if (decisions[bit_index] === 1'b0 || decisions[bit_index] === 1'b1)
-        known[bit_index] = decisions[bit_index];
+  always @(decisions[15])
+    if (decisions[15] === 1'b0 || decisions[15] === 1'b1)
+      clk_known = decisions[15];
 
   foupipe_align align (
-    .clk  (known[15]),
-    .hi   (known[14:9]),
-    .lo   (known[8:3]),
-    .flash(known[2:0]),
+    .clk  (clk_known),
+    .hi   (decisions[14:9]),
+    .lo   (decisions[8:3]),
+    .flash(decisions[2:0]),
     .code (code)
   );
 

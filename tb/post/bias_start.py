@@ -11,6 +11,7 @@ AMPLIFIERS = 12
 TOLERANCE = 0.01         # settled within 1% of the final value
 STEADY = 0.001           # largest drift over the last TAIL of the record
 TAIL = 100e-9
+FINAL_DELAY = 2e-6       # final values read no earlier than this after the last release
 POWERDOWN_AVERAGE = 10e-9
 EDGE_GUARD = 2e-9        # keeps the release edge out of the power-down average
 
@@ -23,9 +24,13 @@ def average(time, values, start, stop):
     return np.sum((values[1:] + values[:-1]) / 2 * np.diff(time)) / (time[-1] - time[0])
 
 
-def final_values(table):
+def final_values(table, release):
     time = table["time"]
-    tail = time >= time[-1] - TAIL
+    start = time[-1] - TAIL
+    if start < release + FINAL_DELAY:
+        raise MeasureError(f"the record ends {(time[-1] - release) * 1e9:.0f} ns after the last release, "
+                           f"{(FINAL_DELAY + TAIL) * 1e9:.0f} ns are needed for the final values")
+    tail = time >= start
     if tail.sum() < 3:
         raise MeasureError("the record is too short to find final values")
     finals = {}
@@ -38,8 +43,8 @@ def final_values(table):
     return finals
 
 
-def settle_time(time, values, final, start, stop):
-    """Time from start until values stay within TOLERANCE of final, or stop - start if they never do."""
+def settle_time(time, values, final, start, stop, name):
+    """Time from start until values stay within TOLERANCE of final. An output still outside at stop fails."""
     inside = (time >= start) & (time <= stop)
     window_time, error = time[inside], np.abs(values[inside] - final) - TOLERANCE * abs(final)
     if window_time.size < 2:
@@ -49,7 +54,8 @@ def settle_time(time, values, final, start, stop):
         return 0.0
     last = outside[-1]
     if last == window_time.size - 1:
-        return stop - start
+        raise MeasureError(f"{name} does not settle within the {(stop - start) * 1e9:.0f} ns "
+                           f"from {start * 1e9:.0f} ns")
     fraction = error[last] / (error[last] - error[last + 1])
     return window_time[last] + fraction * (window_time[last + 1] - window_time[last]) - start
 
@@ -63,14 +69,14 @@ def measure(table):
     asserts = crossings(time, table["powerdown"], vdd / 2, rising=True)
     if releases.size == 0:
         raise MeasureError("power-down is never released")
-    finals = final_values(table)
+    finals = final_values(table, releases[-1])
 
     settle = 0.0
     for release in releases:
         later = asserts[asserts > release]
         stop = later[0] if later.size else time[-1]
         for name in OUTPUTS:
-            settle = max(settle, settle_time(time, table[name], finals[name], release, stop))
+            settle = max(settle, settle_time(time, table[name], finals[name], release, stop, name))
 
     power = abs(average(time, table["ibias"], time[-1] - TAIL, time[-1])) * vdd
     amplifier = abs(average(time, table["iload"], time[-1] - TAIL, time[-1])) / AMPLIFIERS
@@ -93,7 +99,7 @@ def ramp_settle(table, finals):
     later = asserts[asserts > ramp_end[0]]
     if later.size:
         stop = later[0]
-    settle = max(settle_time(time, table[name], finals[name], ramp_end[0], stop) for name in OUTPUTS)
+    settle = max(settle_time(time, table[name], finals[name], ramp_end[0], stop, name) for name in OUTPUTS)
     return settle * 1e9
 
 
@@ -101,7 +107,8 @@ def run(arguments):
     folder = Path(arguments[0] if arguments else os.environ.get("SIGNOFF_DIR", "."))
     settle, power, current, amplifier, finals = measure(read_table(folder / "bias_start.txt", COLUMNS))
     ramp = ramp_settle(read_table(folder / "bias_ramp.txt", COLUMNS), finals)
-    emit("settle_ns", settle)
+    emit("settle_ns", max(settle, ramp))
+    emit("release_settle_ns", settle)
     emit("ramp_settle_ns", ramp)
     emit("bias_power_mw", power)
     emit("pd_current_ua", current)

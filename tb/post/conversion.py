@@ -5,12 +5,14 @@ import numpy as np
 from wave import MeasureError, crossings, sample
 
 FULL_SCALE = 1.0
-LSB = FULL_SCALE / 256
+BITS = 8
+LSB = FULL_SCALE / 2 ** BITS
 LATENCY_EDGES = 6      # rising clk edges from a sample to its code
 CODE_SETTLE = 5e-9     # code read this long after its edge
 LAG_SPAN = 3e-9        # longest tracking lag searched
 LAG_STEP = 10e-12
 QUIET = 1e-9           # capacitor voltage read this long before its instant
+BIT_NAMES = [f"bit{index}" for index in range(BITS - 1, -1, -1)]
 
 
 def supply():
@@ -29,19 +31,38 @@ def ideal_code(vin, gain=1.0, offset=0.0):
     return np.clip(np.floor(gain * np.asarray(vin) / LSB + offset) + 128, 0, 255).astype(int)
 
 
-def read_codes(time, code, clock, vdd, instants):
-    """The code that each sampling instant produces, read after LATENCY_EDGES rising edges."""
+def code_reads(time, clock, vdd, instants):
+    """Instants at which the codes of the leading samples that have one are read, LATENCY_EDGES rising edges on."""
     edges = crossings(time, clock, vdd / 2, rising=True)
-    found = []
+    reads = []
     for instant in instants:
         later = edges[edges > instant]
         if later.size < LATENCY_EDGES:
             break
-        found.append(sample(time, code, [later[LATENCY_EDGES - 1] + CODE_SETTLE])[0])
-    codes = np.asarray(found)
-    if codes.size and np.max(np.abs(codes - np.round(codes))) > 0.05:
-        raise MeasureError("a code bit is neither 0 nor 1 when read")
-    return np.round(codes).astype(int)
+        reads.append(later[LATENCY_EDGES - 1] + CODE_SETTLE)
+    return np.asarray(reads)
+
+
+def read_codes(time, bits, clock, vdd, instants):
+    """The code of each sampling instant, from the eight output bits given most significant first.
+
+    The output bridge drives an unknown bit to half its swing, so every bit of
+    every code read must be 0 or 1. A weighted sum would hide all but the least
+    significant one.
+    """
+    if len(bits) != BITS:
+        raise MeasureError(f"{len(bits)} code bits given, {BITS} are needed")
+    reads = code_reads(time, clock, vdd, instants)
+    if reads.size == 0:
+        return np.zeros(0, dtype=int)
+    levels = np.array([sample(time, bit, reads) for bit in bits])
+    known = (np.abs(levels) < 0.05) | (np.abs(levels - 1) < 0.05)
+    if not known.all():
+        bit, read = np.argwhere(~known)[0]
+        raise MeasureError(f"code bit {BITS - 1 - bit} reads {levels[bit, read]:.2f} "
+                           f"at {reads[read] * 1e9:.1f} ns, neither 0 nor 1")
+    weights = 2 ** np.arange(BITS - 1, -1, -1)
+    return (weights @ np.round(levels)).astype(int)
 
 
 def sampling_instants(time, gates, vdd):
@@ -100,16 +121,18 @@ def tracking_lag(time, vin, plates, instants, owners):
 def fitted_error(vin, codes):
     """Largest code error against an ideal quantizer whose gain and offset are fitted to the codes.
 
-    The least-squares line gives a first gain and offset. A grid around them
-    then picks the ideal quantizer with the least squared code error, so an
-    ideal converter scores 0 and a single wrong code keeps its full size.
+    A least-squares line through the codes inside the range gives a first gain
+    and offset. A grid around them then picks the ideal quantizer with the
+    least squared code error over every sample, codes 0 and 255 included, so
+    an ideal converter scores 0 and a code stuck at either end keeps its size.
     """
     vin, codes = np.asarray(vin, dtype=float), np.asarray(codes, dtype=int)
+    if vin.size != codes.size or codes.size < 8:
+        raise MeasureError(f"{codes.size} codes for {vin.size} inputs, at least 8 of each are needed")
+    steps = vin / LSB
     inside = (codes > 0) & (codes < 255)
-    if inside.sum() < 8:
-        raise MeasureError("fewer than 8 codes inside the range to fit")
-    steps, codes = vin[inside] / LSB, codes[inside]
-    slope, intercept = np.polyfit(steps, codes, 1)
+    seed = inside if inside.sum() >= 8 else np.ones_like(inside)
+    slope, intercept = np.polyfit(steps[seed], codes[seed], 1)
     gains = slope * np.linspace(0.98, 1.02, 201)
     offsets = intercept - 127.5 + np.linspace(-1.5, 1.5, 151)
     quantized = np.clip(np.floor(gains[:, None, None] * steps + offsets[None, :, None]) + 128, 0, 255)

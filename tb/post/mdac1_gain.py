@@ -5,25 +5,30 @@ import numpy as np
 
 from wave import MeasureError, crossings, emit, main, read_table, sample
 
-COLUMNS = ["time", "vin", "residue", "mgate", "phase1", "phase1a", "phase1b", "high", "low", "measured"]
-READ_AHEAD = 0.2e-9  # residue read this long before its phase 1 ends
+COLUMNS = ["time", "vin", "s1p", "s1n", "mgate", "phase1", "phase1a", "phase1b", "high", "low", "measured"]
+READ_AHEAD = 0.2e-9  # outputs read this long before their phase ends
 LEAST_POINTS = 4
+REFERENCE_STEP = 0.5  # residue subtracted per code, in volts
+RESIDUE_RANGE = 0.5
 GROUPS = [(main_set, code) for main_set in ("a", "b") for code in (-1, 0, 1)]
 CODE_NAMES = {-1: "minus", 0: "zero", 1: "plus"}
 
 
 def main_residues(table):
-    """Input, main residue, main set and code of every sample taken inside the measured window.
+    """Input, main residue, main set and code of every sample taken inside the measured window,
+    and the outputs of both halves at the end of each phase that amplifies it.
 
-    A sample is taken when mgate falls. Its main residue is amplified in the next phase 1, so it
-    is read just before the first phase-1 falling edge that lies half a period after the sample.
-    Main set A amplifies while phase1b is high and set B while phase1a is high.
+    A sample is taken when mgate falls. Its predictive residue is amplified in the phase 2 that
+    follows and its main residue in the next phase 1, so they are read just before the first
+    rising and the first falling phase-1 edge that follow the sample. Main set A amplifies while
+    phase1b is high and set B while phase1a is high.
     """
     time = table["time"]
     logic = np.max(table["phase1"]) / 2
     if logic < 0.2:
         raise MeasureError("phase1 never rises")
     instants = crossings(time, table["mgate"], logic, rising=False)
+    starts = crossings(time, table["phase1"], logic, rising=True)
     ends = crossings(time, table["phase1"], logic, rising=False)
     if ends.size < 3:
         raise MeasureError("fewer than three phase-1 edges in the record")
@@ -32,15 +37,17 @@ def main_residues(table):
     instants = instants[sample(time, table["measured"], instants) > 0.5] if instants.size else instants
     if instants.size == 0:
         raise MeasureError("no sample falls inside the measured window")
-    reads = []
+    reads, predictive_reads = [], []
     for instant in instants:
         later = ends[ends > instant + period / 2]
-        if later.size == 0:
+        rise = starts[starts > instant]
+        if later.size == 0 or rise.size == 0:
             raise MeasureError(f"the record ends before the main residue of the sample at {instant:.4g} s")
         reads.append(later[0] - READ_AHEAD)
+        predictive_reads.append(rise[0] - READ_AHEAD)
 
     vin = sample(time, table["vin"], instants)
-    residue = sample(time, table["residue"], reads)
+    residue = sample(time, table["s1p"] - table["s1n"], reads)
     set_a = sample(time, table["phase1b"], reads) > logic
     set_b = sample(time, table["phase1a"], reads) > logic
     if np.any(set_a == set_b):
@@ -50,7 +57,9 @@ def main_residues(table):
     if np.any(high & ~low):
         raise MeasureError("the +125 mV comparator is high while the -125 mV one is low")
     code = np.where(high, 1, np.where(low, 0, -1))
-    return vin, residue, np.where(set_a, "a", "b"), code
+    outputs = np.concatenate([sample(time, table[half], points)
+                              for half in ("s1p", "s1n") for points in (reads, predictive_reads)])
+    return vin, residue, np.where(set_a, "a", "b"), code, outputs
 
 
 def group_errors(vin, residue, main_set, code):
@@ -66,13 +75,41 @@ def group_errors(vin, residue, main_set, code):
     return errors
 
 
+def residue_deviations(vin, residue, main_set, code):
+    """Largest deviation of each main set from 2 Vin - 0.5 V x code, in percent of the residue range.
+
+    The offset of a set is the mean deviation of its code-0 samples, where no reference is
+    switched in, so that a reference step other than 0.5 V at codes +1 and -1 stays in the figure.
+    """
+    deviation = residue - (2 * vin - REFERENCE_STEP * code)
+    worst = {}
+    for name in ("a", "b"):
+        members = main_set == name
+        middle = members & (code == 0)
+        if middle.sum() < LEAST_POINTS:
+            raise MeasureError(f"set {name.upper()} has {middle.sum()} code-0 points for its offset, "
+                               f"at least {LEAST_POINTS} are needed")
+        offset = deviation[middle].mean()
+        worst[name] = np.max(np.abs(deviation[members] - offset)) / RESIDUE_RANGE * 100
+    return worst
+
+
 def run(arguments):
     folder = Path(arguments[0] if arguments else os.environ.get("SIGNOFF_DIR", "."))
     table = read_table(folder / "mdac1_gain.txt", COLUMNS)
-    errors = group_errors(*main_residues(table))
-    for (main_set, code), error in errors.items():
-        emit(f"gain_error_{main_set}_{CODE_NAMES[code]}_pct", error)
-    emit("gain_error_pct", max(errors.values()))
+    vin, residue, main_set, code, outputs = main_residues(table)
+    slopes = group_errors(vin, residue, main_set, code)
+    deviations = residue_deviations(vin, residue, main_set, code)
+
+    for (name, region), error in slopes.items():
+        emit(f"gain_error_{name}_{CODE_NAMES[region]}_pct", error)
+    for name, error in deviations.items():
+        emit(f"residue_deviation_{name}_pct", error)
+    emit("slope_error_pct", max(slopes.values()))
+    emit("residue_deviation_pct", max(deviations.values()))
+    emit("gain_error_pct", max(max(slopes.values()), max(deviations.values())))
+    emit("stage1_high_v", float(outputs.max()))
+    emit("stage1_low_v", float(outputs.min()))
 
 
 if __name__ == "__main__":

@@ -9,7 +9,7 @@ from wave import MeasureError, emit, main, read_table
 
 def set_offsets(table):
     """Mean differential main residue of each main set at zero input, in volts."""
-    _, residue, main_set, code = main_residues(table)
+    _, residue, main_set, code, _ = main_residues(table)
     if np.any(code != 0):
         raise MeasureError("a decision at zero input is not code 0")
     offsets = {}

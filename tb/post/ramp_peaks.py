@@ -25,7 +25,8 @@ PHASES = {
     6: {"main": 7},
 }
 
-COLUMNS = ["time", "clock"] + [f"s{stage}{half}" for stage in PHASES for half in HALVES] + ["code"]
+OUTPUTS = [f"s{stage}{half}" for stage in PHASES for half in HALVES]
+COLUMNS = ["time", "clock"] + OUTPUTS + conversion.BIT_NAMES
 
 
 def ramp_instants(falls):
@@ -37,15 +38,25 @@ def ramp_instants(falls):
 
 
 def phase_ends(instants, delay, rises, falls, stage):
-    """Measured clk edges that end the phase `delay` half periods after each instant."""
+    """Measured clk edges that end the phase `delay` half periods after each falling clk edge in instants."""
     edges = rises if delay % 2 else falls
     wanted = instants + delay * PERIOD / 2
     if edges.size == 0 or wanted[-1] > edges[-1] + PERIOD / 4:
-        raise MeasureError(f"the record ends before stage {stage} amplifies the last ramp level")
+        raise MeasureError(f"the record ends before stage {stage} amplifies the last sample")
     nearest = edges[np.abs(edges[None, :] - wanted[:, None]).argmin(axis=1)]
     if np.max(np.abs(nearest - wanted)) > PERIOD / 4:
         raise MeasureError(f"no clk edge ends a phase of stage {stage} where one is expected")
     return nearest
+
+
+def settled_outputs(table, instants, rises, falls):
+    """Output of each stage, phase and half, read SETTLE_LEAD before the end of each amplifying phase."""
+    settled = {}
+    for stage, phases in PHASES.items():
+        for phase, delay in phases.items():
+            reads = phase_ends(instants, delay, rises, falls, stage) - SETTLE_LEAD
+            settled[stage, phase] = {half: sample(table["time"], table[f"s{stage}{half}"], reads) for half in HALVES}
+    return settled
 
 
 def measure(table, vdd):
@@ -54,14 +65,10 @@ def measure(table, vdd):
     rises = crossings(time, table["clock"], vdd / 2, rising=True)
     falls = crossings(time, table["clock"], vdd / 2, rising=False)
     instants = ramp_instants(falls)
+    settled = settled_outputs(table, instants, rises, falls)
 
-    settled = {}
-    for stage, phases in PHASES.items():
-        for phase, delay in phases.items():
-            reads = phase_ends(instants, delay, rises, falls, stage) - SETTLE_LEAD
-            settled[stage, phase] = {half: sample(time, table[f"s{stage}{half}"], reads) for half in HALVES}
-
-    codes = conversion.read_codes(time, table["code"], table["clock"], vdd, instants)
+    bits = [table[name] for name in conversion.BIT_NAMES]
+    codes = conversion.read_codes(time, bits, table["clock"], vdd, instants)
     if codes.size < LEVELS:
         raise MeasureError(f"the record holds codes for {codes.size} of the {LEVELS} ramp levels")
     return settled, codes
@@ -74,6 +81,13 @@ def stage_peaks(settled):
         outputs = np.concatenate([settled[stage, phase][half] for phase in phases for half in HALVES])
         peaks[stage] = (float(outputs.max()), float(outputs.min()))
     return peaks
+
+
+def stage_common_modes(settled):
+    """Mean output common mode of each stage over its amplifying phases."""
+    return {stage: float(np.mean(np.concatenate([(settled[stage, phase]["p"] + settled[stage, phase]["n"]) / 2
+                                                 for phase in phases])))
+            for stage, phases in PHASES.items()}
 
 
 def run(arguments):

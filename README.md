@@ -23,8 +23,8 @@ The technique follows J. Li and U.-K. Moon, "A 1.8-V 67-mW 10-bit 100-MS/s Pipel
 |---|---|---|---|
 | amp | ip/amp.sp | 12, plus a replica in bias | NMOS common-source input with NMOS cascode, cascoded PMOS current-source load |
 | mdac_cds | ip/mdac_cds.sp | 2 | stages 1 and 2: predictive set, two main sets, C1, series master switch |
-| mdac | ip/mdac.sp | 4 | stages 3 to 6, float sampling |
-| comparator | ip/comparator.sp | 15 | capacitively coupled StrongARM with SR latch, threshold by capacitor ratio |
+| mdac | ip/mdac.sp | 4 | stages 3 to 6: float sampling with Cs on a top node of its own, each Cs in two halves, reference switches enabled once both comparators are done |
+| comparator | ip/comparator.sp | 15 | capacitively coupled StrongARM with SR latch, threshold by capacitor ratio, `done` once it has decided |
 | bias | ip/bias.sp | 1 | mirrors IREF, cascode biases, VX, power-down |
 | clockgen | ip/clockgen.sp | 1 | non-overlapping phases, early phases, half-rate select, power-down gating |
 | foupipe | ip/foupipe.sp | top | connects the blocks |
@@ -32,27 +32,30 @@ The technique follows J. Li and U.-K. Moon, "A 1.8-V 67-mW 10-bit 100-MS/s Pipel
 
 ## Results
 
-All figures come from one `.ci/run` on a clean clone of commit 968da08 (21 December 2026), which ran `signoff run signoff/foupipe.toml` (SIGNOFF OPEN) on the schematics with estimated wire loads. No block is drawn yet, so no figure comes from an extracted layout.
+The figures below come from `signoff sim` runs of this netlist on the schematics with estimated wire loads, one ngspice thread a run, made before its CI run: the sine bench at all four corners, the wake bench at ss_cold and every block bench at tt. Figures marked "last full run" come from the `.ci/run` on a clean clone of commit 968da08, whose stage 1 is unchanged. No block is drawn yet, so no figure comes from an extracted layout.
 
 | figure | limit | result | corner | status |
 |---|---|---|---|---|
-| stage-1 residue gain error | at most 0.4% | 0.98% (0.33% tt, 0.22% ss_hot, 0.80% ff_hot) | ss_cold | missed, pending |
-| stage-1 offset after CDS, 30 samples | at most 3 mV | 1.76 mV (main sets differ by up to 1.29 mV) | tt | met on the schematic |
-| comparator threshold error, 30 samples | at most 50 mV | 18.25 mV | tt | met |
+| stage-1 residue gain error | at most 0.4% | 0.37% at tt; 0.98% at ss_cold and 0.80% at ff_hot in the last full run | ss_cold | missed, pending |
+| stage-1 offset after CDS | at most 3 mV | 1.14 mV in two samples at tt; 1.76 mV over 30 samples in the last full run | tt | met on the schematic |
+| comparator threshold error | at most 50 mV | 6.25 mV in two samples at tt; 18.25 mV over 30 samples in the last full run | tt | met |
 | sine code error after gain and offset fit | at most 2 LSB | 1 LSB | tt | met |
-| sine code error at every corner | at most 3 LSB | 2 LSB (1 tt, 1 ss_hot, 1 ff_hot) | ss_cold | met |
-| power at 40 MS/s | at most 6 mW | 4.37 mW | tt | met |
-| wake time after power-down release | at most 1 us | 381 ns (356 tt, 381 ss_hot, 256 ff_hot) | ss_cold | met |
-| analog power-down current | at most 20 uA | 5.87 uA | ff_hot | met |
-| amplifier phase margin, least of all loops | at least 60 deg | 20.9 deg (68.7 tt, 54.8 ss_hot, 77.5 ff_hot) | ss_cold | missed, pending |
-| bias start-up after release and supply ramp | at most 500 ns | 282 ns | ss_cold | met |
+| sine code error at every corner | at most 3 LSB | 2 LSB (1 at tt, ss_hot and ff_hot) | ss_cold | met |
+| stage outputs in the sine | 0.27 to 0.83 V | 0.329 to 0.783 V over the four corners | | met |
+| power at 40 MS/s | at most 6 mW | 4.43 mW (4.88 mW at ff_hot) | tt | met |
+| amplifier gain over 0.27 to 0.83 V | at least 40 dB | 39.8 dB at tt, 43.5 at ss_cold, 37.3 at ss_hot, 36.2 at ff_hot | ff_hot | missed, pending |
+| amplifier phase margin, least of all loops | at least 60 deg | 71.7 deg at tt; 23.9 deg at ss_cold | ss_cold | missed, pending |
+| bias start-up after release and supply ramp | at most 500 ns | 244 ns at tt, 315 ns at ss_cold | ss_cold | met |
+| wake time and power-down current | at most 1 us, 20 uA | see the CI run | | met in the last full run |
 | model rows, logic bench, flow | | not built | | pending |
 
-The sine bench evaluates the ideal quantizer at the instant where the top-plate switch of the sampling main set opens, less the lag of the voltage across Cs behind the input pins, which the same run measures (0.32 ns at tt, 1.84 ns at ss_cold). `doc/sine_timing.md` tells how that instant was found.
+Stages 3 to 6 sample their Cs differentially (float sampling), so their common-mode gain is one, and their reference switches wait until both comparators of the stage have decided. Their output common mode still sits 20 mV above their input's at tt (`make stage-check`). Stages 1 and 2 keep the first structure for now, see `doc/failures/mdac_cds_float_sampling.md`. The plan behind these changes and its review are in `doc/stage_plan.md` and `doc/design_review.rst`.
+
+The sine bench evaluates the ideal quantizer at one instant for both main sets, the mean delay of their top-plate switches after the falling clk edge, less the lag of the voltage across Cs behind the input pins, which the same run measures (0.32 ns at tt, 1.84 ns at ss_cold). `doc/sine_timing.md` tells how the instant was found.
 
 ![Codes of the 32-sample sine at tt against the ideal quantizer](doc/sine_tt.png)
 
-The picture is written by `tb/plot_sine.py` from the tt sine run of that sign-off run.
+The picture is written by `tb/plot_sine.py` from the tt sine run listed above.
 
 ## Use
 
@@ -63,9 +66,9 @@ make sine            # the whole converter converts a 32-sample sine at tt (CORN
 make test            # unit tests, then signoff run on every configuration in signoff/
 ```
 
-`make sine` prints the 32 codes, the code error after a gain and offset fit and the power, and writes `build/sine/sine_tt.png` (codes against the ideal quantizer). `make bench BENCH=NAME CORNER=tt` runs one bench at one corner. Two longer runs stay outside CI and are recorded in `doc/`: `make ramp-peaks` (each stage's peak output in a full-scale ramp at ss_cold) and `make mdac1-predictive-cut` (`mdac1_gain` at ss_hot with phase 2 cut by 2 ns).
+`make sine` first checks the tools and installs pytest and matplotlib, then prints the 32 codes, the code error after a gain and offset fit, the skew between the main sets, each stage's output extremes and the power, and writes `build/sine/sine_tt.png` (codes against the ideal quantizer). `make bench BENCH=NAME CORNER=tt` runs one bench at one corner. Two longer runs stay outside CI and are recorded in `doc/`: `make ramp-peaks` (each stage's peak output in a full-scale ramp at ss_cold) and `make mdac1-predictive-cut` (`mdac1_gain` at ss_hot with phase 2 cut by 2 ns).
 
-The project needs ngspice 45 with XSPICE and d_cosim, Icarus Verilog, Python 3 with NumPy (pytest and matplotlib are installed by `.ci/run`), the IHP SG13G2 PDK under `$PDK_ROOT`, and `signoff`, the sign-off tool of this design flow (`signoff help`). `signoff run signoff/foupipe.toml` judges every row of the specification. Only a run that ends with SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed, with its reason, in `signoff/pending`.
+The project needs ngspice 45 with XSPICE and d_cosim, Icarus Verilog, Python 3 with NumPy (pytest and matplotlib are installed by `.ci/run` and `make sine`), the IHP SG13G2 PDK under `$PDK_ROOT`, and `signoff`, the sign-off tool of this design flow (`signoff help`). `signoff run signoff/foupipe.toml` judges every row of the specification. Only a run that ends with SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed, with its reason, in `signoff/pending`.
 
 ## Layout of the project
 

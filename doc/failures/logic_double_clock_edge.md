@@ -10,4 +10,6 @@ The adc_bridge that feeds clk to the logic in d_cosim reports an unknown state w
 
 ## Fix
 
-The d_cosim wrapper holds each input bit at its last known level while the bridge reports it unknown. A one-bit test deck in ngspice counted two edges for one slow rising ramp before the change and one after it.
+The d_cosim wrapper holds clk at its last known level while the bridge reports it unknown. A one-bit test deck in ngspice counted two edges for one slow rising ramp before the change and one after it.
+
+The first version of the fix held every input bit in the same way. That also hid a comparator that had not decided by the capture edge, because the logic took its previous decision. The decisions now pass as they are, so such a case reaches the code as an unknown bit, and the post scripts fail on it.

@@ -10,4 +10,4 @@ The `reset` re-creates the d_cosim instance, and with it the Icarus simulation t
 
 ## Fix
 
-The wake bench is one transient. It powers up at 5 ns, takes the reference from the last steady codes before power-down is asserted at 610 ns, and releases power-down at 806 ns, in the middle of phase 2. No bench resets a d_cosim instance.
+The wake bench is one transient. It powers up at 5 ns, takes the reference from the last steady codes before power-down is asserted at 610 ns, and releases power-down at 706 ns, in the middle of phase 2. No bench resets a d_cosim instance.

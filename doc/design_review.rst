@@ -157,8 +157,8 @@ where each case stands on this netlist.
        at tt from 0.38% to 1.55%, see
        ``doc/failures/mdac_cds_float_sampling.md``.
      - Rows ``stage_window_low`` and ``stage_window_high`` on the sine at
-       every corner (0.329 to 0.783 V over the four corners before this
-       landing's CI run); ``mdac1_gain`` prints stage 1's extremes, which
+       every corner (0.329 to 0.783 V over the four corners in the CI run
+       of commit c1aacda); ``mdac1_gain`` prints stage 1's extremes, which
        reach 0.865 V at tt at full scale; ``make stage-check`` (stage 3
        loaded by stage 4). The shift and stages 1 and 2 stand in
        ``signoff/pending``.
@@ -248,8 +248,10 @@ where each case stands on this netlist.
    * - V13
      - The first full run took 630 CPU-minutes and 89 minutes of wall time.
      - serious
-     - ``mdac1_gain`` in one pass (20 min a run against 42). The wake bench
-       did not get faster. The measured run is in ``doc/cpu_time.md``.
+     - ``mdac1_gain`` in one pass (22 to 25 min a run against 42). The wake
+       bench did not get faster, and the new cells made the whole-converter
+       benches slower. The CI run of commit c1aacda took 83 minutes on 8
+       cores, so the 65-minute aim is missed, see ``doc/cpu_time.md``.
      - ``doc/cpu_time.md``, with each landing.
    * - V14
      - ``make sine`` failed at the end on a fresh machine for lack of

@@ -32,21 +32,22 @@ The technique follows J. Li and U.-K. Moon, "A 1.8-V 67-mW 10-bit 100-MS/s Pipel
 
 ## Results
 
-The figures below come from `signoff sim` runs of this netlist on the schematics with estimated wire loads, one ngspice thread a run, made before its CI run: the sine bench at all four corners, the wake bench at ss_cold and every block bench at tt. Figures marked "last full run" come from the `.ci/run` on a clean clone of commit 968da08, whose stage 1 is unchanged. No block is drawn yet, so no figure comes from an extracted layout.
+All figures come from one `.ci/run` on a clean clone of commit c1aacda (21 December 2026), which ran `signoff run signoff/foupipe.toml` (SIGNOFF OPEN) on the schematics with estimated wire loads. No block is drawn yet, so no figure comes from an extracted layout.
 
 | figure | limit | result | corner | status |
 |---|---|---|---|---|
-| stage-1 residue gain error | at most 0.4% | 0.37% at tt; 0.98% at ss_cold and 0.80% at ff_hot in the last full run | ss_cold | missed, pending |
-| stage-1 offset after CDS | at most 3 mV | 1.14 mV in two samples at tt; 1.76 mV over 30 samples in the last full run | tt | met on the schematic |
-| comparator threshold error | at most 50 mV | 6.25 mV in two samples at tt; 18.25 mV over 30 samples in the last full run | tt | met |
+| stage-1 residue gain error | at most 0.4% | 1.24% (0.37% tt, 0.33% ss_hot, 1.13% ff_hot) | ss_cold | missed, pending |
+| stage-1 offset after CDS, 30 samples | at most 3 mV | 2.20 mV (main sets differ by up to 2.03 mV) | tt | met on the schematic |
+| comparator threshold error, 30 samples | at most 50 mV | 17.75 mV | tt | met |
 | sine code error after gain and offset fit | at most 2 LSB | 1 LSB | tt | met |
-| sine code error at every corner | at most 3 LSB | 2 LSB (1 at tt, ss_hot and ff_hot) | ss_cold | met |
-| stage outputs in the sine | 0.27 to 0.83 V | 0.329 to 0.783 V over the four corners | | met |
-| power at 40 MS/s | at most 6 mW | 4.43 mW (4.88 mW at ff_hot) | tt | met |
-| amplifier gain over 0.27 to 0.83 V | at least 40 dB | 39.8 dB at tt, 43.5 at ss_cold, 37.3 at ss_hot, 36.2 at ff_hot | ff_hot | missed, pending |
-| amplifier phase margin, least of all loops | at least 60 deg | 71.7 deg at tt; 23.9 deg at ss_cold | ss_cold | missed, pending |
-| bias start-up after release and supply ramp | at most 500 ns | 244 ns at tt, 315 ns at ss_cold | ss_cold | met |
-| wake time and power-down current | at most 1 us, 20 uA | see the CI run | | met in the last full run |
+| sine code error at every corner | at most 3 LSB | 2 LSB (1 tt, 1 ss_hot, 1 ff_hot) | ss_cold | met |
+| stage outputs in the sine | 0.27 to 0.83 V | 0.329 to 0.783 V | ss_cold, ff_hot | met |
+| power at 40 MS/s | at most 6 mW | 4.43 mW | tt | met |
+| wake time after power-down release | at most 1 us | 406 ns (381 tt, 406 ss_hot, 256 ff_hot) | ss_cold | met |
+| analog power-down current | at most 20 uA | 9.72 uA | ff_hot | met |
+| amplifier gain over 0.27 to 0.83 V | at least 40 dB | 36.2 dB (39.8 tt, 43.5 ss_cold, 37.3 ss_hot) | ff_hot | missed, pending |
+| amplifier phase margin, least of all loops | at least 60 deg | 23.9 deg (71.7 tt, 59.3 ss_hot, 81.0 ff_hot) | ss_cold | missed, pending |
+| bias start-up after release and supply ramp | at most 500 ns | 315 ns | ss_cold | met |
 | model rows, logic bench, flow | | not built | | pending |
 
 Stages 3 to 6 sample their Cs differentially (float sampling), so their common-mode gain is one, and their reference switches wait until both comparators of the stage have decided. Their output common mode still sits 20 mV above their input's at tt (`make stage-check`). Stages 1 and 2 keep the first structure for now, see `doc/failures/mdac_cds_float_sampling.md`. The plan behind these changes and its review are in `doc/stage_plan.md` and `doc/design_review.rst`.
@@ -55,7 +56,7 @@ The sine bench evaluates the ideal quantizer at one instant for both main sets, 
 
 ![Codes of the 32-sample sine at tt against the ideal quantizer](doc/sine_tt.png)
 
-The picture is written by `tb/plot_sine.py` from the tt sine run listed above.
+The picture is written by `tb/plot_sine.py` from a tt sine run of the same netlist made before that CI run, which gave the same codes.
 
 ## Use
 

@@ -45,3 +45,14 @@ The plain stages, the comparator and the amplifier changed, and every bench was 
 | bias_start | tt | 0.3 min |
 
 At tt the sine took 36.5 min against 27.9 min on the earlier cells under a lighter load. The comparators carry 16 more devices each for `done`, and the plain stages 24 more each.
+
+The `.ci/run` on a clean clone of commit c1aacda, with an empty HOME and nothing else running on the 8 cores, took 4,972 s (83 minutes) in all, of which the sign-off check took 4,925 s. The wake runs, which start after the mismatch runs, end it.
+
+| bench | runs | one run |
+|---|---|---|
+| wake | 4 corners | 45 to 51 min (50.8 at ss_cold) |
+| sine | 4 corners | 30 to 39 min (38.7 at ss_cold) |
+| mdac1_gain | 4 corners | 22 to 25 min |
+| mdac1_offset | 30 samples at tt | 3.6 to 4.6 min |
+
+The 65-minute aim is missed. The wake bench is the longest run and the next one to shorten.

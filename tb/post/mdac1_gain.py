@@ -62,35 +62,44 @@ def main_residues(table):
     return vin, residue, np.where(set_a, "a", "b"), code, outputs
 
 
+def slope_error(vin, residue):
+    """Gain error in percent, |slope/2 - 1| x 100, of one decision region."""
+    slope = np.polyfit(vin, residue, 1)[0]
+    return abs(slope / 2 - 1) * 100
+
+
+def offset_deviation(vin, residue, code, middle):
+    """Largest deviation from 2 Vin - 0.5 V x code, in percent of the residue range.
+
+    The offset is the mean deviation of the code-0 samples chosen by middle, where no reference
+    is switched in, so that a reference step other than 0.5 V at codes +1 and -1 stays in the figure.
+    """
+    deviation = residue - (2 * vin - REFERENCE_STEP * code)
+    return np.max(np.abs(deviation - deviation[middle].mean())) / RESIDUE_RANGE * 100
+
+
 def group_errors(vin, residue, main_set, code):
-    """Gain error in percent, |slope/2 - 1| x 100, of each main set and decision region."""
+    """Gain error of each main set and decision region."""
     errors = {}
     for group in GROUPS:
         chosen = (main_set == group[0]) & (code == group[1])
         if chosen.sum() < LEAST_POINTS:
             raise MeasureError(f"set {group[0].upper()}, code {group[1]:+d} has {chosen.sum()} points, "
                                f"at least {LEAST_POINTS} are needed")
-        slope = np.polyfit(vin[chosen], residue[chosen], 1)[0]
-        errors[group] = abs(slope / 2 - 1) * 100
+        errors[group] = slope_error(vin[chosen], residue[chosen])
     return errors
 
 
 def residue_deviations(vin, residue, main_set, code):
-    """Largest deviation of each main set from 2 Vin - 0.5 V x code, in percent of the residue range.
-
-    The offset of a set is the mean deviation of its code-0 samples, where no reference is
-    switched in, so that a reference step other than 0.5 V at codes +1 and -1 stays in the figure.
-    """
-    deviation = residue - (2 * vin - REFERENCE_STEP * code)
+    """Largest deviation of each main set from 2 Vin - 0.5 V x code, after its own offset."""
     worst = {}
     for name in ("a", "b"):
         members = main_set == name
-        middle = members & (code == 0)
+        middle = code[members] == 0
         if middle.sum() < LEAST_POINTS:
             raise MeasureError(f"set {name.upper()} has {middle.sum()} code-0 points for its offset, "
                                f"at least {LEAST_POINTS} are needed")
-        offset = deviation[middle].mean()
-        worst[name] = np.max(np.abs(deviation[members] - offset)) / RESIDUE_RANGE * 100
+        worst[name] = offset_deviation(vin[members], residue[members], code[members], middle)
     return worst
 
 

@@ -3,15 +3,13 @@ from pathlib import Path
 
 import numpy as np
 
+from mdac1_gain import CODE_NAMES, offset_deviation, slope_error
 from wave import MeasureError, crossings, emit, main, read_table, sample
 
 COLUMNS = ["time", "vinp", "vinn", "s3p", "s3n", "amplify", "sample", "high", "low", "measured"]
 READ_AHEAD = 0.5e-9  # residues read this long before their amplify phase ends
 INPUT_AHEAD = 1e-9  # input read this long before its sample phase ends
 LEAST_POINTS = 3
-REFERENCE_STEP = 0.5  # residue subtracted per code, in volts
-RESIDUE_RANGE = 0.5
-CODE_NAMES = {-1: "minus", 0: "zero", 1: "plus"}
 
 
 def residues(table):
@@ -54,28 +52,22 @@ def residues(table):
 
 
 def slope_errors(vin, residue, code):
-    """Gain error in percent, |slope/2 - 1| x 100, of each decision region."""
+    """Gain error of each decision region."""
     errors = {}
     for region in (-1, 0, 1):
         chosen = code == region
         if chosen.sum() < LEAST_POINTS:
             raise MeasureError(f"code {region:+d} has {chosen.sum()} points, at least {LEAST_POINTS} are needed")
-        slope = np.polyfit(vin[chosen], residue[chosen], 1)[0]
-        errors[region] = abs(slope / 2 - 1) * 100
+        errors[region] = slope_error(vin[chosen], residue[chosen])
     return errors
 
 
 def residue_deviation(vin, residue, code):
-    """Largest deviation from 2 Vin - 0.5 V x code, in percent of the residue range.
-
-    The offset is the mean deviation of the code-0 samples, where no reference is switched
-    in, so that a reference step other than 0.5 V stays in the figure.
-    """
-    deviation = residue - (2 * vin - REFERENCE_STEP * code)
+    """Largest deviation from 2 Vin - 0.5 V x code after the offset of the code-0 samples."""
     middle = code == 0
     if middle.sum() < LEAST_POINTS:
         raise MeasureError(f"code +0 has {middle.sum()} points, at least {LEAST_POINTS} are needed")
-    return np.max(np.abs(deviation - deviation[middle].mean())) / RESIDUE_RANGE * 100
+    return offset_deviation(vin, residue, code, middle)
 
 
 def run(arguments):

@@ -3,7 +3,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 VVP := build/rtl/foupipe_cosim.vvp
 RTL := rtl/foupipe_align.sv tb/cosim/foupipe_cosim.sv
 
-.PHONY: all tools rtl sine bench ramp-peaks mdac1-predictive-cut stage-check unit test clean
+.PHONY: all tools rtl sine bench ramp-peaks mdac1-predictive-cut stage-check crossings layout unit test clean
 
 all: rtl
 
@@ -45,11 +45,52 @@ mdac1-predictive-cut: rtl
 stage-check:
 	signoff sim tb/stage_check.toml stage_check --corner $(CORNER) --out build/stage_check/$(CORNER) -j 1
 
+# CROSSINGS
+# Each block's shortest bench, once, at the corners that the locked set leaves out, then the
+# comparator's input common mode at ss_cold and the clock generator at the locked corners.
+# A failed run does not stop the others, and the target fails at the end. The CPU time of
+# every run is appended to build/crossings/cpu.txt.
+CROSSING_CORNERS := ff_hot_low ss_cold_high ss_cold_bcs ss_hot_bcs ff_hot_wcs
+CROSSING_BENCHES := comp_offset amp_window loop bias_start clockgen_check clockgen_release clockgen_boundary
+CLOCK_BENCHES := clockgen_check clockgen_release clockgen_boundary
+COMMON_MODES := 0.45 0.55 0.65
+LOCKED_CORNERS := tt ss_cold ss_hot ff_hot
+CROSSING_SIM = /usr/bin/time -a -o build/crossings/cpu.txt -f "$$bench $$corner $$at %U s" \
+	signoff sim tb/crossings.toml $$bench --corner $$corner --samples 0 -j 1
+
+crossings:
+	@test -x /usr/bin/time || { echo "error: /usr/bin/time is not installed (Debian package time)" >&2; exit 1; }
+	mkdir -p build/crossings
+	status=0; \
+	for corner in $(CROSSING_CORNERS); do for bench in $(CROSSING_BENCHES); do at=; \
+	  $(CROSSING_SIM) --out build/crossings/$$bench/$$corner || status=1; \
+	done; done; \
+	bench=comp_common; corner=ss_cold; for common in $(COMMON_MODES); do at=common=$$common; \
+	  $(CROSSING_SIM) --at $$at --out build/crossings/$$bench/$$corner/$$common || status=1; \
+	done; \
+	at=; for corner in $(LOCKED_CORNERS); do for bench in $(CLOCK_BENCHES); do \
+	  $(CROSSING_SIM) --out build/crossings/$$bench/$$corner || status=1; \
+	done; done; \
+	exit $$status
+
+# LAYOUT
+# Magic falls back to its console after a script error, so stdin is closed and the GDS is
+# checked afterwards.
+# LVS compares the layout with the cell less its estimated wire loads, which the extraction
+# replaces.
+layout:
+	rm -f build/layout/mdac_cds.gds
+	mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/mdac_cds.tcl </dev/null
+	test -s build/layout/mdac_cds.gds
+	sed '/^\* WIRE LOADS/,/^\.ends/{/^XCW/d}' ip/mdac_cds.sp > build/layout/mdac_cds.sp
+	! grep -q cparasitic build/layout/mdac_cds.sp
+
 # TESTS
 unit:
 	python3 -m pytest -q tests
 
-test: rtl unit
+test: rtl layout unit
 	for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
 clean:

@@ -150,8 +150,9 @@ where each case stands on this netlist.
      - Float sampling in ``mdac``: Cs has its own top node, joined to the
        other half's while sampling, and is split in two halves that go to
        opposite references at code 0. The common-mode gain of the plain
-       stages is one, but a code-independent shift of +20 mV (tt) and +8 mV
-       (ss_cold) a stage remains, see
+       stages is one. The code-independent shift of +20 mV (tt) and +8 mV
+       (ss_cold) a stage fell to 1.3 mV and 4.0 mV once the reset PMOS
+       opened one inverter after the reset NMOS, see
        ``doc/failures/mdac_common_mode_gain.md``. Stages 1 and 2 keep the
        first structure, because float sampling there raised the gain error
        at tt from 0.38% to 1.55%, see
@@ -160,8 +161,10 @@ where each case stands on this netlist.
        every corner (0.329 to 0.783 V over the four corners in the CI run
        of commit c1aacda); ``mdac1_gain`` prints stage 1's extremes, which
        reach 0.865 V at tt at full scale; ``make stage-check`` (stage 3
-       loaded by stage 4). The shift and stages 1 and 2 stand in
-       ``signoff/pending``.
+       loaded by stage 4) at every corner; ``make ramp-peaks`` at ss_cold,
+       where stages 3 to 6 now pass the common mode on unchanged but stage
+       2 reaches 0.222 V at the full-scale ends (``doc/ramp_peaks.md``).
+       Stages 1 and 2 stand in ``signoff/pending``.
    * - V2
      - The DAC switches followed the SR latches, which hold the previous
        decision until the StrongARM resolves.
@@ -174,7 +177,9 @@ where each case stands on this netlist.
        gated.
      - ``stage_check`` puts every sample after the opposite code;
        ``mdac1_gain`` with its alternating ramp; the monotonic ramp
-       (``--at monotonic=1``) at ss_cold has not been recorded yet.
+       (``--at monotonic=1``) at ss_cold on commit fe9cb20 gave 1.33%
+       (set B, code 0), against 1.24% with the alternating ramp in the CI
+       run of commit c1aacda, whose worst was also at ss_cold.
    * - V3
      - In-loop transmission gates near mid-rail have about 0.1 V of
        overdrive at ss_cold, which holds the least loop margin at 20.9 deg.
@@ -183,7 +188,12 @@ where each case stands on this netlist.
        4 um switch at a 0.83 V channel (1.03 V of gate drive and 280 ohm at
        ss_cold). It exceeds VDD across several devices at ff_hot (up to
        1.94 V gate to bulk), and a boosted NMOS at the summing node would
-       carry about 6 fC of channel charge, so no stage uses it yet.
+       carry about 6 fC of channel charge, so no stage uses it yet. A
+       second booster of 14 transistors with a 96 fF capacitor gives 0.91 V
+       of drive at ss_cold. In a copy of ``mdac_cds`` it raised the
+       stage-1 gain error at ss_cold to 6.0%, because each booster draws
+       55 fC from ``vx`` when it turns on, see
+       ``doc/failures/boosted_switch_trial.md``.
      - ``loop`` at every corner; ``amplifier_phase_margin`` stands in
        ``signoff/pending``.
    * - V4
@@ -224,8 +234,12 @@ where each case stands on this netlist.
      - The comparator's bias follows the input common mode, and it was run
        only at 0.55 V.
      - moderate
-     - Not run yet. It waits for the common mode of stages 1 and 2.
-     - Listed in ``signoff/pending`` under ``crossings``.
+     - ``make crossings`` runs the comparator at ss_cold at input common
+       modes of 0.45, 0.55 and 0.65 V. The thresholds stay at 125.2 to
+       125.7 mV, and the decision time grows from 1.19 ns at 0.65 V to
+       1.50 ns at 0.45 V, see ``doc/crossings.md``. No row covers the
+       decision time.
+     - ``make crossings``, recorded in ``doc/crossings.md``.
    * - V10
      - Each code was judged at its own set's instant, which hid the skew
        between the main sets.
@@ -241,9 +255,11 @@ where each case stands on this netlist.
    * - V12
      - The loop replicas were hand copies with stale switch sizes.
      - moderate
-     - The plain replica instantiates the cell's own ``mdac_network``. The
-       stage-1 and stage-2 replicas are still copies, until those stages
-       get their set subcircuit.
+     - Every replica is built from the cells' own subcircuits: the plain
+       one from ``mdac_network``, the stage-1 and stage-2 ones from three
+       ``mdac_set`` instances with C1, its switches and the cell's wire
+       loads. The least margin moved from 71.7 to 71.4 deg at tt and from
+       23.9 to 23.2 deg at ss_cold.
      - ``loop`` at every corner.
    * - V13
      - The first full run took 630 CPU-minutes and 89 minutes of wall time.
@@ -262,8 +278,12 @@ where each case stands on this netlist.
    * - V15
      - Clock-generator margins were measured at tt only.
      - minor
-     - Not run yet.
-     - Listed in ``signoff/pending`` under ``crossings``.
+     - ``clockgen_check`` drives the real stage-1 cell and measures the
+       master switch's lead on p1 at nine corners (192 ps at least, at
+       ss_cold with 1.26 V). Releases of pd within 100 ps of each clk edge,
+       and at the exact decision point of the release latches, give no
+       runt at any locked corner.
+     - ``make crossings``, recorded in ``doc/crossings.md``.
 
 Review of the second-cut stage plan
 -----------------------------------
@@ -304,12 +324,16 @@ and the plan, and who worked each case with numbers.
      - A booster shared by many switches loses its boost to their gates.
      - serious
      - One booster per switch or pair, with the boost capacitor at least nine
-       times its load.
+       times its load. The trial booster has about five times its load and
+       still gives 0.91 V of drive at ss_cold.
      - Comes with the boosted switches, listed under ``boosted_switches``.
    * - N4
      - Booster devices see more than VDD.
      - moderate
-     - The cell tested alone exceeds VDD at ff_hot, see V3.
+     - The cell tested alone exceeds VDD at ff_hot, see V3. The second
+       trial booster sees up to 1.49 V, across the pull-down cascode at
+       turn-off and across the pass gate's hold-off PMOS while the bottom
+       plate undershoots at turn-on.
      - Comes with the boosted switches.
    * - N5
      - Each switch pole at five times the crossing costs about 11 deg, and
@@ -321,8 +345,10 @@ and the plan, and who worked each case with numbers.
    * - N6
      - An AC loop bench cannot linearise a boosted switch.
      - moderate
-     - A 1 MH inductor to the boosted gate was tried on a copy. It goes into
-       ``loop`` with the boosted switches.
+     - A 1 MH inductor to the boosted gate was tried on a copy, and a
+       controlled source holding each gate 0.93 V above its channel on
+       another (77.8 deg for the stage-2 predictive loop at ss_cold). The
+       loop bench takes one of them with the boosted switches.
      - Comes with the boosted switches.
    * - N7
      - A NAND ``done`` rises on the common rise of both StrongARM outputs,
@@ -338,3 +364,39 @@ and the plan, and who worked each case with numbers.
      - No boosters yet. ``mdac1_gain`` runs one pass. The measured time of
        every bench and of the whole run is in ``doc/cpu_time.md``.
      - ``doc/cpu_time.md``, with each landing.
+
+Drawn stage-1 MDAC
+------------------
+
+``mdac_cds`` is drawn by ``layout/mdac_cds.tcl`` and passes DRC and LVS in
+``signoff/mdac_cds.toml``. Its extraction misses the residue row of that
+configuration at ss_cold, so every figure in the tables above, and every row
+of ``signoff/foupipe.toml``, still comes from schematics with estimated wire
+loads.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - L1
+     - The extracted core gives 43.5 mV of main-residue error at ss_cold
+       against 3.85 mV on the schematic. The layout puts 60 to 250 fF of
+       wiring on the loop nodes, ten times the estimated wire loads, and the
+       coupling between nets, not the load to ground, makes the error.
+     - serious
+     - Not fixed. A tighter floorplan with mirrored halves and shielded
+       output lanes is the next step, see
+       ``doc/failures/mdac_cds_extracted_ss_cold.md``.
+     - Row ``main_residue_error`` of ``signoff/mdac_cds.toml``, in
+       ``signoff/pending``.
+   * - L2
+     - A Cf unit wired into Cs in the layout script.
+     - serious
+     - Planted as a patch on a copy of the script.
+     - LVS in ``signoff/mdac_cds.toml`` refuses it (fault
+       ``cf_unit_into_cs``).

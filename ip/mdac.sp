@@ -2,14 +2,18 @@
 
 * PHASE BUFFERS
 * The input switches stay closed until the top-plate switches have opened.
-XB1AN early_bar early vss vss sg13_lv_nmos w=3u l=0.13u ng=1 $ drives the top-plate PMOS gates and the next inverter
+XB1AN early_bar early vss vss sg13_lv_nmos w=3u l=0.13u ng=1 $ drives the join PMOS gate and the next inverter
 XB1AP early_bar early vddd vddd sg13_lv_pmos w=6u l=0.13u ng=1
 XB1BN early_buf early_bar vss vss sg13_lv_nmos w=3u l=0.13u ng=1
 XB1BP early_buf early_bar vddd vddd sg13_lv_pmos w=6u l=0.13u ng=1
+XB1CN early_late_bar early_buf vss vss sg13_lv_nmos w=3u l=0.13u ng=1 $ drives the reset PMOS gates
+XB1CP early_late_bar early_buf vddd vddd sg13_lv_pmos w=6u l=0.13u ng=1
+XB1DN early_late early_late_bar vss vss sg13_lv_nmos w=1u l=0.13u ng=1 $ keeps the input switches closed until the reset PMOS is off
+XB1DP early_late early_late_bar vddd vddd sg13_lv_pmos w=2u l=0.13u ng=1
 XB2AN1 sample_bar sample vss vss sg13_lv_nmos w=1u l=0.13u ng=1 $ small load on the phase line
-XB2AN2 sample_bar early_buf vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+XB2AN2 sample_bar early_late vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 XB2AP1 sample_bar_stack sample vddd vddd sg13_lv_pmos w=4u l=0.13u ng=1 $ series pull-up, four times the NMOS
-XB2AP2 sample_bar early_buf sample_bar_stack vddd sg13_lv_pmos w=4u l=0.13u ng=1
+XB2AP2 sample_bar early_late sample_bar_stack vddd sg13_lv_pmos w=4u l=0.13u ng=1
 XB2BN sample_buf sample_bar vss vss sg13_lv_nmos w=2u l=0.13u ng=1 $ drives six input switches in about 100 ps
 XB2BP sample_buf sample_bar vddd vddd sg13_lv_pmos w=4u l=0.13u ng=1
 XB3AN amplify_bar amplify vss vss sg13_lv_nmos w=1u l=0.13u ng=1 $ small load on the phase line
@@ -84,11 +88,14 @@ XSIBNP vinn sample_bar botsb_n vdda sg13_lv_pmos w=4u l=0.13u ng=1
 
 * TOP-PLATE SWITCHES
 * Both open on the early phase. The Cs tops of the two halves are joined rather than reset,
-* so Cs samples only the differential input and the common mode keeps a gain of one.
+* so Cs samples only the differential input and the common mode keeps a gain of one. The
+* reset PMOS opens one inverter after the NMOS and drains the NMOS channel charge to vx.
+* The PMOS conducts at every corner, so only its own holes stay, and they offset the share
+* that the T switch takes from the summing network.
 XSRPN sum_p early_buf vx vss sg13_lv_nmos w=6u l=0.13u ng=2 $ vx sits mid-rail, where either half alone is weak
-XSRPP sum_p early_bar vx vdda sg13_lv_pmos w=12u l=0.13u ng=4
+XSRPP sum_p early_late_bar vx vdda sg13_lv_pmos w=12u l=0.13u ng=4
 XSRNN sum_n early_buf vx vss sg13_lv_nmos w=6u l=0.13u ng=2
-XSRNP sum_n early_bar vx vdda sg13_lv_pmos w=12u l=0.13u ng=4
+XSRNP sum_n early_late_bar vx vdda sg13_lv_pmos w=12u l=0.13u ng=4
 XSJN top_p early_buf top_n vss sg13_lv_nmos w=4u l=0.13u ng=1 $ carries only the differential charge
 XSJP top_p early_bar top_n vdda sg13_lv_pmos w=8u l=0.13u ng=2
 
@@ -125,6 +132,7 @@ XCW9 early_buf vss cparasitic c=5f
 XCW10 early_bar vss cparasitic c=5f
 XCW11 amplify_buf vss cparasitic c=5f
 XCW12 amplify_bar vss cparasitic c=5f
+XCW13 early_late_bar vss cparasitic c=5f
 .ends
 
 .subckt mdac vinp vinn voutp voutn hi hib lo lob donehi donelo sample early amplify vrefp vrefn vx vbp vbpc vbnc vdda vddd vss

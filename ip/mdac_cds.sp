@@ -1,3 +1,76 @@
+.subckt mdac_set vsp vsn top_p top_n bots_p bots_n voutp voutn sum_p sum_n sample sample_bar
++ early early_bar amplify amplify_bar feedback feedback_bar hi hib lo lob vrefp vrefn vx vdda vddd vss
+
+* CAPACITORS
+* Every 150 fF capacitor is two units of the common-centroid array (151.4 fF together), drawn as
+* separate instances so that each unit draws its own mismatch.
+XCFP1 top_p botf_p cap_cmim w=7.05u l=7.05u
+XCFP2 top_p botf_p cap_cmim w=7.05u l=7.05u
+XCSP1 top_p bots_p cap_cmim w=7.05u l=7.05u
+XCSP2 top_p bots_p cap_cmim w=7.05u l=7.05u
+XCFN1 top_n botf_n cap_cmim w=7.05u l=7.05u
+XCFN2 top_n botf_n cap_cmim w=7.05u l=7.05u
+XCSN1 top_n bots_n cap_cmim w=7.05u l=7.05u
+XCSN2 top_n bots_n cap_cmim w=7.05u l=7.05u
+
+* INPUT SWITCHES
+XSIFPN vsp sample botf_p vss sg13_lv_nmos w=6u l=0.13u ng=1 $ 150 fF settles in 0.6 ns in the weak zone at ss_cold
+XSIFPP vsp sample_bar botf_p vdda sg13_lv_pmos w=12u l=0.13u ng=2 $ twice the NMOS for the 0.8 V end
+XSISPN vsp sample bots_p vss sg13_lv_nmos w=6u l=0.13u ng=1
+XSISPP vsp sample_bar bots_p vdda sg13_lv_pmos w=12u l=0.13u ng=2
+XSIFNN vsn sample botf_n vss sg13_lv_nmos w=6u l=0.13u ng=1
+XSIFNP vsn sample_bar botf_n vdda sg13_lv_pmos w=12u l=0.13u ng=2
+XSISNN vsn sample bots_n vss sg13_lv_nmos w=6u l=0.13u ng=1
+XSISNP vsn sample_bar bots_n vdda sg13_lv_pmos w=12u l=0.13u ng=2
+
+* TOP-PLATE SWITCHES
+XSTPN top_p early vx vss sg13_lv_nmos w=8u l=0.13u ng=2 $ 2.4 kOhm at vx at ss_cold, so Cs and Cf track within 1 ns; its charge is common mode
+XSTPP top_p early_bar vx vdda sg13_lv_pmos w=16u l=0.13u ng=4 $ twice the NMOS, because vx sits mid-rail where either half alone is weak
+XSTNN top_n early vx vss sg13_lv_nmos w=8u l=0.13u ng=2
+XSTNP top_n early_bar vx vdda sg13_lv_pmos w=16u l=0.13u ng=4
+
+* LOOP SWITCHES
+XSFPN botf_p feedback voutp vss sg13_lv_nmos w=4u l=0.13u ng=1 $ inside the loop, 0.5 kOhm against 150 fF
+XSFPP botf_p feedback_bar voutp vdda sg13_lv_pmos w=8u l=0.13u ng=2 $ twice the NMOS for the 0.83 V end
+XSGPN top_p amplify sum_p vss sg13_lv_nmos w=2u l=0.13u ng=1 $ in series with the summing node, small for low charge
+XSGPP top_p amplify_bar sum_p vdda sg13_lv_pmos w=4u l=0.13u ng=2
+XSFNN botf_n feedback voutn vss sg13_lv_nmos w=4u l=0.13u ng=1
+XSFNP botf_n feedback_bar voutn vdda sg13_lv_pmos w=8u l=0.13u ng=2
+XSGNN top_n amplify sum_n vss sg13_lv_nmos w=2u l=0.13u ng=1
+XSGNP top_n amplify_bar sum_n vdda sg13_lv_pmos w=4u l=0.13u ng=2
+
+* REFERENCE SWITCHES
+XSRPP bots_p up_bar vrefp vdda sg13_lv_pmos w=4u l=0.13u ng=1 $ 0.8 V leaves 0.8 V of gate drive
+XSRNP bots_p down vrefn vss sg13_lv_nmos w=2u l=0.13u ng=1 $ 0.3 V leaves 0.9 V of gate drive
+XSRPN bots_n down_bar vrefp vdda sg13_lv_pmos w=4u l=0.13u ng=1
+XSRNN bots_n up vrefn vss sg13_lv_nmos w=2u l=0.13u ng=1
+XSZN bots_p zero bots_n vss sg13_lv_nmos w=2u l=0.13u ng=1 $ shorts the bottom plates near the common mode
+XSZP bots_p zero_bar bots_n vdda sg13_lv_pmos w=4u l=0.13u ng=2
+
+* DAC GATING
+* up is code +1, down is code -1 and zero is code 0, each gated by the set's feedback phase.
+XGUP1 up_bar feedback vddd vddd sg13_lv_pmos w=1u l=0.13u ng=1
+XGUP2 up_bar hi vddd vddd sg13_lv_pmos w=1u l=0.13u ng=1
+XGUN1 up_bar feedback up_bar_stack1 vss sg13_lv_nmos w=2u l=0.13u ng=1 $ stack of 2, widened to match
+XGUN2 up_bar_stack1 hi vss vss sg13_lv_nmos w=2u l=0.13u ng=1
+XGUIN up up_bar vss vss sg13_lv_nmos w=2u l=0.13u ng=1
+XGUIP up up_bar vddd vddd sg13_lv_pmos w=4u l=0.13u ng=1
+XGDP1 down_bar feedback vddd vddd sg13_lv_pmos w=1u l=0.13u ng=1
+XGDP2 down_bar lob vddd vddd sg13_lv_pmos w=1u l=0.13u ng=1
+XGDN1 down_bar feedback down_bar_stack1 vss sg13_lv_nmos w=2u l=0.13u ng=1
+XGDN2 down_bar_stack1 lob vss vss sg13_lv_nmos w=2u l=0.13u ng=1
+XGDIN down down_bar vss vss sg13_lv_nmos w=2u l=0.13u ng=1
+XGDIP down down_bar vddd vddd sg13_lv_pmos w=4u l=0.13u ng=1
+XGZP1 zero_bar feedback vddd vddd sg13_lv_pmos w=1u l=0.13u ng=1
+XGZP2 zero_bar hib vddd vddd sg13_lv_pmos w=1u l=0.13u ng=1
+XGZP3 zero_bar lo vddd vddd sg13_lv_pmos w=1u l=0.13u ng=1
+XGZN1 zero_bar feedback zero_bar_stack1 vss sg13_lv_nmos w=3u l=0.13u ng=1 $ stack of 3, widened to match
+XGZN2 zero_bar_stack1 hib zero_bar_stack2 vss sg13_lv_nmos w=3u l=0.13u ng=1
+XGZN3 zero_bar_stack2 lo vss vss sg13_lv_nmos w=3u l=0.13u ng=1
+XGZIN zero zero_bar vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+XGZIP zero zero_bar vddd vddd sg13_lv_pmos w=2u l=0.13u ng=1
+.ends
+
 .subckt mdac_cds vinp vinn vsp vsn voutp voutn hi hib lo lob master sample_pred early_pred amplify_pred
 + sample_a early_a amplify_a sample_b early_b amplify_b vrefp vrefn vx vbp vbpc vbnc vdda vddd vss
 
@@ -82,174 +155,30 @@ XB10AP2 amplify_pred_late_bar amplify_pred_buf amplify_pred_late_bar_stack vddd 
 XB10BN amplify_pred_late amplify_pred_late_bar vss vss sg13_lv_nmos w=2u l=0.13u ng=1 $ drives two feedback switches and the gating
 XB10BP amplify_pred_late amplify_pred_late_bar vddd vddd sg13_lv_pmos w=4u l=0.13u ng=1 $ twice the NMOS for equal edges
 
-* DAC GATING
-* up is code +1, down is code -1 and zero is code 0, each gated by the amplify phase of its set.
-XGPREDUP1 up_pred_bar amplify_pred_late vddd vddd sg13_lv_pmos w=1u l=0.13u ng=1 $ drives two reference switches
-XGPREDUP2 up_pred_bar hi vddd vddd sg13_lv_pmos w=1u l=0.13u ng=1 $ one per input
-XGPREDUN1 up_pred_bar amplify_pred_late up_pred_bar_stack1 vss sg13_lv_nmos w=2u l=0.13u ng=1 $ stack of 2, widened to match
-XGPREDUN2 up_pred_bar_stack1 hi vss vss sg13_lv_nmos w=2u l=0.13u ng=1 $ stack of 2, widened to match
-XGPREDUIN up_pred up_pred_bar vss vss sg13_lv_nmos w=2u l=0.13u ng=1 $ drives two reference switches
-XGPREDUIP up_pred up_pred_bar vddd vddd sg13_lv_pmos w=4u l=0.13u ng=1 $ twice the NMOS for equal edges
-XGPREDDP1 down_pred_bar amplify_pred_late vddd vddd sg13_lv_pmos w=1u l=0.13u ng=1 $ drives two reference switches
-XGPREDDP2 down_pred_bar lob vddd vddd sg13_lv_pmos w=1u l=0.13u ng=1 $ one per input
-XGPREDDN1 down_pred_bar amplify_pred_late down_pred_bar_stack1 vss sg13_lv_nmos w=2u l=0.13u ng=1 $ stack of 2, widened to match
-XGPREDDN2 down_pred_bar_stack1 lob vss vss sg13_lv_nmos w=2u l=0.13u ng=1 $ stack of 2, widened to match
-XGPREDDIN down_pred down_pred_bar vss vss sg13_lv_nmos w=2u l=0.13u ng=1 $ drives two reference switches
-XGPREDDIP down_pred down_pred_bar vddd vddd sg13_lv_pmos w=4u l=0.13u ng=1 $ twice the NMOS for equal edges
-XGPREDZP1 zero_pred_bar amplify_pred_late vddd vddd sg13_lv_pmos w=1u l=0.13u ng=1 $ drives one short switch
-XGPREDZP2 zero_pred_bar hib vddd vddd sg13_lv_pmos w=1u l=0.13u ng=1 $ one per input
-XGPREDZP3 zero_pred_bar lo vddd vddd sg13_lv_pmos w=1u l=0.13u ng=1 $ one per input
-XGPREDZN1 zero_pred_bar amplify_pred_late zero_pred_bar_stack1 vss sg13_lv_nmos w=3u l=0.13u ng=1 $ stack of 3, widened to match
-XGPREDZN2 zero_pred_bar_stack1 hib zero_pred_bar_stack2 vss sg13_lv_nmos w=3u l=0.13u ng=1 $ stack of 3, widened to match
-XGPREDZN3 zero_pred_bar_stack2 lo vss vss sg13_lv_nmos w=3u l=0.13u ng=1 $ stack of 3, widened to match
-XGPREDZIN zero_pred zero_pred_bar vss vss sg13_lv_nmos w=1u l=0.13u ng=1 $ drives one short switch
-XGPREDZIP zero_pred zero_pred_bar vddd vddd sg13_lv_pmos w=2u l=0.13u ng=1 $ twice the NMOS for equal edges
-XGAUP1 up_a_bar amplify_a_buf vddd vddd sg13_lv_pmos w=1u l=0.13u ng=1 $ drives two reference switches
-XGAUP2 up_a_bar hi vddd vddd sg13_lv_pmos w=1u l=0.13u ng=1 $ one per input
-XGAUN1 up_a_bar amplify_a_buf up_a_bar_stack1 vss sg13_lv_nmos w=2u l=0.13u ng=1 $ stack of 2, widened to match
-XGAUN2 up_a_bar_stack1 hi vss vss sg13_lv_nmos w=2u l=0.13u ng=1 $ stack of 2, widened to match
-XGAUIN up_a up_a_bar vss vss sg13_lv_nmos w=2u l=0.13u ng=1 $ drives two reference switches
-XGAUIP up_a up_a_bar vddd vddd sg13_lv_pmos w=4u l=0.13u ng=1 $ twice the NMOS for equal edges
-XGADP1 down_a_bar amplify_a_buf vddd vddd sg13_lv_pmos w=1u l=0.13u ng=1 $ drives two reference switches
-XGADP2 down_a_bar lob vddd vddd sg13_lv_pmos w=1u l=0.13u ng=1 $ one per input
-XGADN1 down_a_bar amplify_a_buf down_a_bar_stack1 vss sg13_lv_nmos w=2u l=0.13u ng=1 $ stack of 2, widened to match
-XGADN2 down_a_bar_stack1 lob vss vss sg13_lv_nmos w=2u l=0.13u ng=1 $ stack of 2, widened to match
-XGADIN down_a down_a_bar vss vss sg13_lv_nmos w=2u l=0.13u ng=1 $ drives two reference switches
-XGADIP down_a down_a_bar vddd vddd sg13_lv_pmos w=4u l=0.13u ng=1 $ twice the NMOS for equal edges
-XGAZP1 zero_a_bar amplify_a_buf vddd vddd sg13_lv_pmos w=1u l=0.13u ng=1 $ drives one short switch
-XGAZP2 zero_a_bar hib vddd vddd sg13_lv_pmos w=1u l=0.13u ng=1 $ one per input
-XGAZP3 zero_a_bar lo vddd vddd sg13_lv_pmos w=1u l=0.13u ng=1 $ one per input
-XGAZN1 zero_a_bar amplify_a_buf zero_a_bar_stack1 vss sg13_lv_nmos w=3u l=0.13u ng=1 $ stack of 3, widened to match
-XGAZN2 zero_a_bar_stack1 hib zero_a_bar_stack2 vss sg13_lv_nmos w=3u l=0.13u ng=1 $ stack of 3, widened to match
-XGAZN3 zero_a_bar_stack2 lo vss vss sg13_lv_nmos w=3u l=0.13u ng=1 $ stack of 3, widened to match
-XGAZIN zero_a zero_a_bar vss vss sg13_lv_nmos w=1u l=0.13u ng=1 $ drives one short switch
-XGAZIP zero_a zero_a_bar vddd vddd sg13_lv_pmos w=2u l=0.13u ng=1 $ twice the NMOS for equal edges
-XGBUP1 up_b_bar amplify_b_buf vddd vddd sg13_lv_pmos w=1u l=0.13u ng=1 $ drives two reference switches
-XGBUP2 up_b_bar hi vddd vddd sg13_lv_pmos w=1u l=0.13u ng=1 $ one per input
-XGBUN1 up_b_bar amplify_b_buf up_b_bar_stack1 vss sg13_lv_nmos w=2u l=0.13u ng=1 $ stack of 2, widened to match
-XGBUN2 up_b_bar_stack1 hi vss vss sg13_lv_nmos w=2u l=0.13u ng=1 $ stack of 2, widened to match
-XGBUIN up_b up_b_bar vss vss sg13_lv_nmos w=2u l=0.13u ng=1 $ drives two reference switches
-XGBUIP up_b up_b_bar vddd vddd sg13_lv_pmos w=4u l=0.13u ng=1 $ twice the NMOS for equal edges
-XGBDP1 down_b_bar amplify_b_buf vddd vddd sg13_lv_pmos w=1u l=0.13u ng=1 $ drives two reference switches
-XGBDP2 down_b_bar lob vddd vddd sg13_lv_pmos w=1u l=0.13u ng=1 $ one per input
-XGBDN1 down_b_bar amplify_b_buf down_b_bar_stack1 vss sg13_lv_nmos w=2u l=0.13u ng=1 $ stack of 2, widened to match
-XGBDN2 down_b_bar_stack1 lob vss vss sg13_lv_nmos w=2u l=0.13u ng=1 $ stack of 2, widened to match
-XGBDIN down_b down_b_bar vss vss sg13_lv_nmos w=2u l=0.13u ng=1 $ drives two reference switches
-XGBDIP down_b down_b_bar vddd vddd sg13_lv_pmos w=4u l=0.13u ng=1 $ twice the NMOS for equal edges
-XGBZP1 zero_b_bar amplify_b_buf vddd vddd sg13_lv_pmos w=1u l=0.13u ng=1 $ drives one short switch
-XGBZP2 zero_b_bar hib vddd vddd sg13_lv_pmos w=1u l=0.13u ng=1 $ one per input
-XGBZP3 zero_b_bar lo vddd vddd sg13_lv_pmos w=1u l=0.13u ng=1 $ one per input
-XGBZN1 zero_b_bar amplify_b_buf zero_b_bar_stack1 vss sg13_lv_nmos w=3u l=0.13u ng=1 $ stack of 3, widened to match
-XGBZN2 zero_b_bar_stack1 hib zero_b_bar_stack2 vss sg13_lv_nmos w=3u l=0.13u ng=1 $ stack of 3, widened to match
-XGBZN3 zero_b_bar_stack2 lo vss vss sg13_lv_nmos w=3u l=0.13u ng=1 $ stack of 3, widened to match
-XGBZIN zero_b zero_b_bar vss vss sg13_lv_nmos w=1u l=0.13u ng=1 $ drives one short switch
-XGBZIP zero_b zero_b_bar vddd vddd sg13_lv_pmos w=2u l=0.13u ng=1 $ twice the NMOS for equal edges
-
 * MASTER SWITCHES
 XSMPN vinp mgate vsp vss sg13_lv_nmos w=24u l=0.13u ng=4 $ 1 kOhm at 0.6 V at ss_cold into about 0.7 pF
 XSMPP vinp mgate_b vsp vdda sg13_lv_pmos w=48u l=0.13u ng=8 $ twice the NMOS for the 0.8 V end
 XSMNN vinn mgate vsn vss sg13_lv_nmos w=24u l=0.13u ng=4 $ same as the p half
 XSMNP vinn mgate_b vsn vdda sg13_lv_pmos w=48u l=0.13u ng=8 $ same as the p half
 
-* PREDICTIVE SET
-XCPREDFP top_pred_p botf_pred_p cap_cmim w=10u l=10u $ 150 fF feedback capacitor
-XCPREDSP top_pred_p bots_pred_p cap_cmim w=10u l=10u $ 150 fF, equal to Cf for a gain of two
-XCPREDFN top_pred_n botf_pred_n cap_cmim w=10u l=10u $ same as the p half
-XCPREDSN top_pred_n bots_pred_n cap_cmim w=10u l=10u $ same as the p half
-XSPREDIFPN vsp sample_pred_buf botf_pred_p vss sg13_lv_nmos w=6u l=0.13u ng=1 $ 150 fF settles in 0.6 ns in the weak zone at ss_cold
-XSPREDIFPP vsp sample_pred_bar botf_pred_p vdda sg13_lv_pmos w=12u l=0.13u ng=2 $ twice the NMOS for the 0.8 V end
-XSPREDISPN vsp sample_pred_buf bots_pred_p vss sg13_lv_nmos w=6u l=0.13u ng=1 $ same as the Cf input switch
-XSPREDISPP vsp sample_pred_bar bots_pred_p vdda sg13_lv_pmos w=12u l=0.13u ng=2 $ same as the Cf input switch
-XSPREDTPN top_pred_p early_pred_buf vx vss sg13_lv_nmos w=8u l=0.13u ng=2 $ 2.4 kOhm at vx at ss_cold, so Cs and Cf track within 1 ns; its charge is common mode
-XSPREDTPP top_pred_p early_pred_bar vx vdda sg13_lv_pmos w=16u l=0.13u ng=4 $ twice the NMOS, because vx sits mid-rail where either half alone is weak
-XSPREDFPN botf_pred_p amplify_pred_late voutp vss sg13_lv_nmos w=4u l=0.13u ng=1 $ inside the loop, 0.5 kOhm against 150 fF
-XSPREDFPP botf_pred_p amplify_pred_late_bar voutp vdda sg13_lv_pmos w=8u l=0.13u ng=2 $ twice the NMOS for the 0.83 V end
-XSPREDGPN top_pred_p amplify_pred_buf gate_p vss sg13_lv_nmos w=2u l=0.13u ng=1 $ in series with the summing node, small for low charge
-XSPREDGPP top_pred_p amplify_pred_bar gate_p vdda sg13_lv_pmos w=4u l=0.13u ng=2 $ twice the NMOS
-XSPREDIFNN vsn sample_pred_buf botf_pred_n vss sg13_lv_nmos w=6u l=0.13u ng=1 $ same as the p half
-XSPREDIFNP vsn sample_pred_bar botf_pred_n vdda sg13_lv_pmos w=12u l=0.13u ng=2 $ same as the p half
-XSPREDISNN vsn sample_pred_buf bots_pred_n vss sg13_lv_nmos w=6u l=0.13u ng=1 $ same as the p half
-XSPREDISNP vsn sample_pred_bar bots_pred_n vdda sg13_lv_pmos w=12u l=0.13u ng=2 $ same as the p half
-XSPREDTNN top_pred_n early_pred_buf vx vss sg13_lv_nmos w=8u l=0.13u ng=2 $ same as the p half
-XSPREDTNP top_pred_n early_pred_bar vx vdda sg13_lv_pmos w=16u l=0.13u ng=4 $ same as the p half
-XSPREDFNN botf_pred_n amplify_pred_late voutn vss sg13_lv_nmos w=4u l=0.13u ng=1 $ same as the p half
-XSPREDFNP botf_pred_n amplify_pred_late_bar voutn vdda sg13_lv_pmos w=8u l=0.13u ng=2 $ same as the p half
-XSPREDGNN top_pred_n amplify_pred_buf gate_n vss sg13_lv_nmos w=2u l=0.13u ng=1 $ same as the p half
-XSPREDGNP top_pred_n amplify_pred_bar gate_n vdda sg13_lv_pmos w=4u l=0.13u ng=2 $ same as the p half
-XSPREDRPP bots_pred_p up_pred_bar vrefp vdda sg13_lv_pmos w=4u l=0.13u ng=1 $ 0.8 V leaves 0.8 V of gate drive
-XSPREDRNP bots_pred_p down_pred vrefn vss sg13_lv_nmos w=2u l=0.13u ng=1 $ 0.3 V leaves 0.9 V of gate drive
-XSPREDRPN bots_pred_n down_pred_bar vrefp vdda sg13_lv_pmos w=4u l=0.13u ng=1 $ same as the p half
-XSPREDRNN bots_pred_n up_pred vrefn vss sg13_lv_nmos w=2u l=0.13u ng=1 $ same as the p half
-XSPREDZN bots_pred_p zero_pred bots_pred_n vss sg13_lv_nmos w=2u l=0.13u ng=1 $ shorts the bottom plates near the common mode
-XSPREDZP bots_pred_p zero_pred_bar bots_pred_n vdda sg13_lv_pmos w=4u l=0.13u ng=2 $ twice the NMOS
-
-* MAIN SET A
-XCAFP top_a_p botf_a_p cap_cmim w=10u l=10u $ same as the predictive set
-XCASP top_a_p bots_a_p cap_cmim w=10u l=10u $ same as the predictive set
-XCAFN top_a_n botf_a_n cap_cmim w=10u l=10u $ same as the p half
-XCASN top_a_n bots_a_n cap_cmim w=10u l=10u $ same as the p half
-XSAIFPN vsp sample_a_buf botf_a_p vss sg13_lv_nmos w=6u l=0.13u ng=1 $ same as the predictive set
-XSAIFPP vsp sample_a_bar botf_a_p vdda sg13_lv_pmos w=12u l=0.13u ng=2 $ same as the predictive set
-XSAISPN vsp sample_a_buf bots_a_p vss sg13_lv_nmos w=6u l=0.13u ng=1 $ same as the predictive set
-XSAISPP vsp sample_a_bar bots_a_p vdda sg13_lv_pmos w=12u l=0.13u ng=2 $ same as the predictive set
-XSATPN top_a_p early_a_buf vx vss sg13_lv_nmos w=8u l=0.13u ng=2 $ same as the predictive set
-XSATPP top_a_p early_a_bar vx vdda sg13_lv_pmos w=16u l=0.13u ng=4 $ same as the predictive set
-XSAFPN botf_a_p amplify_a_buf voutp vss sg13_lv_nmos w=4u l=0.13u ng=1 $ same as the predictive set
-XSAFPP botf_a_p amplify_a_bar voutp vdda sg13_lv_pmos w=8u l=0.13u ng=2 $ same as the predictive set
-XSAGPN top_a_p amplify_a_buf c1_p vss sg13_lv_nmos w=2u l=0.13u ng=1 $ same as the predictive set
-XSAGPP top_a_p amplify_a_bar c1_p vdda sg13_lv_pmos w=4u l=0.13u ng=2 $ same as the predictive set
-XSAIFNN vsn sample_a_buf botf_a_n vss sg13_lv_nmos w=6u l=0.13u ng=1 $ same as the p half
-XSAIFNP vsn sample_a_bar botf_a_n vdda sg13_lv_pmos w=12u l=0.13u ng=2 $ same as the p half
-XSAISNN vsn sample_a_buf bots_a_n vss sg13_lv_nmos w=6u l=0.13u ng=1 $ same as the p half
-XSAISNP vsn sample_a_bar bots_a_n vdda sg13_lv_pmos w=12u l=0.13u ng=2 $ same as the p half
-XSATNN top_a_n early_a_buf vx vss sg13_lv_nmos w=8u l=0.13u ng=2 $ same as the p half
-XSATNP top_a_n early_a_bar vx vdda sg13_lv_pmos w=16u l=0.13u ng=4 $ same as the p half
-XSAFNN botf_a_n amplify_a_buf voutn vss sg13_lv_nmos w=4u l=0.13u ng=1 $ same as the p half
-XSAFNP botf_a_n amplify_a_bar voutn vdda sg13_lv_pmos w=8u l=0.13u ng=2 $ same as the p half
-XSAGNN top_a_n amplify_a_buf c1_n vss sg13_lv_nmos w=2u l=0.13u ng=1 $ same as the p half
-XSAGNP top_a_n amplify_a_bar c1_n vdda sg13_lv_pmos w=4u l=0.13u ng=2 $ same as the p half
-XSARPP bots_a_p up_a_bar vrefp vdda sg13_lv_pmos w=4u l=0.13u ng=1 $ same as the predictive set
-XSARNP bots_a_p down_a vrefn vss sg13_lv_nmos w=2u l=0.13u ng=1 $ same as the predictive set
-XSARPN bots_a_n down_a_bar vrefp vdda sg13_lv_pmos w=4u l=0.13u ng=1 $ same as the p half
-XSARNN bots_a_n up_a vrefn vss sg13_lv_nmos w=2u l=0.13u ng=1 $ same as the p half
-XSAZN bots_a_p zero_a bots_a_n vss sg13_lv_nmos w=2u l=0.13u ng=1 $ same as the predictive set
-XSAZP bots_a_p zero_a_bar bots_a_n vdda sg13_lv_pmos w=4u l=0.13u ng=2 $ same as the predictive set
-
-* MAIN SET B
-XCBFP top_b_p botf_b_p cap_cmim w=10u l=10u $ same as the predictive set
-XCBSP top_b_p bots_b_p cap_cmim w=10u l=10u $ same as the predictive set
-XCBFN top_b_n botf_b_n cap_cmim w=10u l=10u $ same as the p half
-XCBSN top_b_n bots_b_n cap_cmim w=10u l=10u $ same as the p half
-XSBIFPN vsp sample_b_buf botf_b_p vss sg13_lv_nmos w=6u l=0.13u ng=1 $ same as the predictive set
-XSBIFPP vsp sample_b_bar botf_b_p vdda sg13_lv_pmos w=12u l=0.13u ng=2 $ same as the predictive set
-XSBISPN vsp sample_b_buf bots_b_p vss sg13_lv_nmos w=6u l=0.13u ng=1 $ same as the predictive set
-XSBISPP vsp sample_b_bar bots_b_p vdda sg13_lv_pmos w=12u l=0.13u ng=2 $ same as the predictive set
-XSBTPN top_b_p early_b_buf vx vss sg13_lv_nmos w=8u l=0.13u ng=2 $ same as the predictive set
-XSBTPP top_b_p early_b_bar vx vdda sg13_lv_pmos w=16u l=0.13u ng=4 $ same as the predictive set
-XSBFPN botf_b_p amplify_b_buf voutp vss sg13_lv_nmos w=4u l=0.13u ng=1 $ same as the predictive set
-XSBFPP botf_b_p amplify_b_bar voutp vdda sg13_lv_pmos w=8u l=0.13u ng=2 $ same as the predictive set
-XSBGPN top_b_p amplify_b_buf c1_p vss sg13_lv_nmos w=2u l=0.13u ng=1 $ same as the predictive set
-XSBGPP top_b_p amplify_b_bar c1_p vdda sg13_lv_pmos w=4u l=0.13u ng=2 $ same as the predictive set
-XSBIFNN vsn sample_b_buf botf_b_n vss sg13_lv_nmos w=6u l=0.13u ng=1 $ same as the p half
-XSBIFNP vsn sample_b_bar botf_b_n vdda sg13_lv_pmos w=12u l=0.13u ng=2 $ same as the p half
-XSBISNN vsn sample_b_buf bots_b_n vss sg13_lv_nmos w=6u l=0.13u ng=1 $ same as the p half
-XSBISNP vsn sample_b_bar bots_b_n vdda sg13_lv_pmos w=12u l=0.13u ng=2 $ same as the p half
-XSBTNN top_b_n early_b_buf vx vss sg13_lv_nmos w=8u l=0.13u ng=2 $ same as the p half
-XSBTNP top_b_n early_b_bar vx vdda sg13_lv_pmos w=16u l=0.13u ng=4 $ same as the p half
-XSBFNN botf_b_n amplify_b_buf voutn vss sg13_lv_nmos w=4u l=0.13u ng=1 $ same as the p half
-XSBFNP botf_b_n amplify_b_bar voutn vdda sg13_lv_pmos w=8u l=0.13u ng=2 $ same as the p half
-XSBGNN top_b_n amplify_b_buf c1_n vss sg13_lv_nmos w=2u l=0.13u ng=1 $ same as the p half
-XSBGNP top_b_n amplify_b_bar c1_n vdda sg13_lv_pmos w=4u l=0.13u ng=2 $ same as the p half
-XSBRPP bots_b_p up_b_bar vrefp vdda sg13_lv_pmos w=4u l=0.13u ng=1 $ same as the predictive set
-XSBRNP bots_b_p down_b vrefn vss sg13_lv_nmos w=2u l=0.13u ng=1 $ same as the predictive set
-XSBRPN bots_b_n down_b_bar vrefp vdda sg13_lv_pmos w=4u l=0.13u ng=1 $ same as the p half
-XSBRNN bots_b_n up_b vrefn vss sg13_lv_nmos w=2u l=0.13u ng=1 $ same as the p half
-XSBZN bots_b_p zero_b bots_b_n vss sg13_lv_nmos w=2u l=0.13u ng=1 $ same as the predictive set
-XSBZP bots_b_p zero_b_bar bots_b_n vdda sg13_lv_pmos w=4u l=0.13u ng=2 $ same as the predictive set
+* CAPACITOR SETS
+* The predictive set sums straight into the amplifier input and the main sets through C1. The
+* predictive set's feedback switch and DAC gating run on amplify_pred_late.
+XPRED vsp vsn top_pred_p top_pred_n bots_pred_p bots_pred_n voutp voutn gate_p gate_n sample_pred_buf sample_pred_bar
++ early_pred_buf early_pred_bar amplify_pred_buf amplify_pred_bar amplify_pred_late amplify_pred_late_bar
++ hi hib lo lob vrefp vrefn vx vdda vddd vss mdac_set
+XA vsp vsn top_a_p top_a_n bots_a_p bots_a_n voutp voutn c1_p c1_n sample_a_buf sample_a_bar
++ early_a_buf early_a_bar amplify_a_buf amplify_a_bar amplify_a_buf amplify_a_bar
++ hi hib lo lob vrefp vrefn vx vdda vddd vss mdac_set
+XB vsp vsn top_b_p top_b_n bots_b_p bots_b_n voutp voutn c1_p c1_n sample_b_buf sample_b_bar
++ early_b_buf early_b_bar amplify_b_buf amplify_b_bar amplify_b_buf amplify_b_bar
++ hi hib lo lob vrefp vrefn vx vdda vddd vss mdac_set
 
 * CDS CAPACITORS
-XC1P gate_p c1_p cap_cmim w=10u l=10u $ 150 fF, stores the amplifier input error of the predictive phase
-XC1N gate_n c1_n cap_cmim w=10u l=10u $ same as the p half
+XC1P1 gate_p c1_p cap_cmim w=7.05u l=7.05u $ two units, 151.4 fF, store the amplifier input error of the predictive phase
+XC1P2 gate_p c1_p cap_cmim w=7.05u l=7.05u
+XC1N1 gate_n c1_n cap_cmim w=7.05u l=7.05u
+XC1N2 gate_n c1_n cap_cmim w=7.05u l=7.05u
 XSC1PN c1_p amplify_pred_buf vx vss sg13_lv_nmos w=2u l=0.13u ng=1 $ holds C1 at vx, small for low charge
 XSC1PP c1_p amplify_pred_bar vx vdda sg13_lv_pmos w=4u l=0.13u ng=2 $ twice the NMOS
 XSC1NN c1_n amplify_pred_buf vx vss sg13_lv_nmos w=2u l=0.13u ng=1 $ same as the p half

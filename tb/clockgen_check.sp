@@ -1,10 +1,13 @@
-clockgen check: phases, non-overlap, early lead and restart after power-down
+clockgen check: phases, non-overlap, early lead, stage-1 master-switch margin and restart after power-down
 
 * The direct Newton attempt of the operating point diverges at ss_cold, so go straight to gmin stepping.
-.option noopiter
+* The plates of the stage-1 cell float while pd holds every phase low, and without a shunt
+* to ground on every node the operating point fails at both cold crossings.
+.option noopiter rshunt=1e9
 
-* SUPPLY AND SOURCES
+* SUPPLIES AND SOURCES
 Vddd vddd 0 {vdd}
+Vdda vdda 0 {vdd}
 Vclk clksrc 0 PULSE(0 {vdd} 0 100p 100p 12.4n 25n)
 Rclk clksrc clk 50
 Vpd pdsrc 0 PWL(0 {vdd} 56n {vdd} 56.1n 0 180n 0 180.1n {vdd} 219n {vdd} 219.1n 0)
@@ -21,9 +24,31 @@ XC4 p2e 0 cap_cmim w=11.5u l=11.5u
 XC5 p1a 0 cap_cmim w=8.1u l=8.1u
 XC6 p1b 0 cap_cmim w=8.1u l=8.1u
 
+* STAGE 1
+* The stage-1 cell is wired to the phases as in the converter, so its own buffers take p1e to
+* the master-switch gates (mgate, mgate_b) with their real load. The input sits at mid-scale
+* and the decision at code 0. The cell has a digital supply of its own to keep its buffers
+* out of power_uw.
+Vddds vddds 0 {vdd}
+Iref 0 iref 10u
+Rref iref 0 10meg
+Xbias iref pd vbp vbpc vbnc vx vdda 0 bias
+.include references.sp
+Vin insrc 0 0.55
+Rinp insrc vinp 50
+Rinn insrc vinn 50
+Vhi hi 0 0
+Vhib hib 0 {vdd}
+Vlo lo 0 0
+Vlob lob 0 {vdd}
+Xstage1 vinp vinn s1sp s1sn s1p s1n hi hib lo lob p1e p1 p1 p2 p1a p1a p1b p1b p1b p1a
++ vrefp vrefn vx vbp vbpc vbnc vdda vddds 0 mdac_cds
+
 .control
 set num_threads=1
-save vddd clk pd p1 p1e p2 p2e p1a p1b i(Vddd)
+set wr_singlescale
+set wr_vecnames
+save vddd clk pd p1 p1e p2 p2e p1a p1b i(Vddd) v(xstage1.mgate) v(xstage1.mgate_b)
 tran 20p 300n
 
 * STEADY PHASES
@@ -73,9 +98,9 @@ let power_uw = abs(iddd)*v(vddd)[0]*1e6
 print p1_width_ns p2_width_ns p1a_width_ns p1b_width_ns nonoverlap_ns nonoverlap21_ns
 print lead1_ns lead2_ns rise_skew1_ps rise_skew2_ps p1_rise_ps p1_fall_ps p1a_rise_ps
 print clk_to_p1e_ns first_p1_ns first_p2_ns p1b_entry_peak_v power_uw
-set wr_singlescale
-set wr_vecnames
+let master_gate = v(xstage1.mgate)
+let master_gate_b = v(xstage1.mgate_b)
+wrdata clockgen_check.txt clk pd p1 p1e p2 p2e p1a p1b master_gate master_gate_b
 rusage totalcputime
-wrdata clockgen_check.txt v(clk) v(pd) v(p1) v(p1e) v(p2) v(p2e) v(p1a) v(p1b)
 .endc
 .end

@@ -34,145 +34,78 @@ vzero zero 0 {vdd*(1-code)}
 vzero_bar zero_bar 0 {vdd*code}
 
 * PREDICTIVE REPLICA
-* The predictive set of mdac_cds with its amplifier output brought out as aout. Switch sizes,
-* capacitors and wire loads follow the cell, off switches included for their junctions. A 1 MH
-* inductor sets the amplifier input at its trip point and is open from 100 kHz up.
+* The three capacitor sets of mdac_cds, C1 and its switches, with the predictive set amplifying
+* and both main sets idle, their switches off. Wire loads follow the cell. A 1 MH inductor sets
+* each amplifier input at its trip point and is open from 100 kHz up.
 .subckt predictive_replica aout_p aout_n out_p out_n up up_bar down down_bar zero zero_bar vrefp vrefn vx vcm vbp vbpc vbnc vdda vddd vss
 XAP gate_p aout_p vbp vbpc vbnc vdda vss amp
 LDCP aout_p gate_p 1meg
-XCFP top_p botf_p cap_cmim w=10u l=10u
-XCSP top_p bots_p cap_cmim w=10u l=10u
-XC1P gate_p c1_p cap_cmim w=10u l=10u
-XSFPN botf_p vddd out_p vss sg13_lv_nmos w=4u l=0.13u ng=1
-XSFPP botf_p vss out_p vdda sg13_lv_pmos w=8u l=0.13u ng=2
-XSGPN top_p vddd gate_p vss sg13_lv_nmos w=2u l=0.13u ng=1
-XSGPP top_p vss gate_p vdda sg13_lv_pmos w=4u l=0.13u ng=2
-XSC1PN c1_p vddd vx vss sg13_lv_nmos w=2u l=0.13u ng=1
-XSC1PP c1_p vss vx vdda sg13_lv_pmos w=4u l=0.13u ng=2
-XSRPP bots_p up_bar vrefp vdda sg13_lv_pmos w=4u l=0.13u ng=1
-XSRNP bots_p down vrefn vss sg13_lv_nmos w=2u l=0.13u ng=1
-XSIFPN vcm vss botf_p vss sg13_lv_nmos w=6u l=0.13u ng=1
-XSIFPP vcm vddd botf_p vdda sg13_lv_pmos w=12u l=0.13u ng=2
-XSISPN vcm vss bots_p vss sg13_lv_nmos w=6u l=0.13u ng=1
-XSISPP vcm vddd bots_p vdda sg13_lv_pmos w=12u l=0.13u ng=2
-XSTPN top_p vss vx vss sg13_lv_nmos w=2u l=0.13u ng=1
-XSTPP top_p vddd vx vdda sg13_lv_pmos w=4u l=0.13u ng=2
-XSMAPN vx vss c1_p vss sg13_lv_nmos w=2u l=0.13u ng=1
-XSMAPP vx vddd c1_p vdda sg13_lv_pmos w=4u l=0.13u ng=2
-XSMBPN vx vss c1_p vss sg13_lv_nmos w=2u l=0.13u ng=1
-XSMBPP vx vddd c1_p vdda sg13_lv_pmos w=4u l=0.13u ng=2
-XSOAPN vx vss out_p vss sg13_lv_nmos w=4u l=0.13u ng=1
-XSOAPP vx vddd out_p vdda sg13_lv_pmos w=8u l=0.13u ng=2
-XSOBPN vx vss out_p vss sg13_lv_nmos w=4u l=0.13u ng=1
-XSOBPP vx vddd out_p vdda sg13_lv_pmos w=8u l=0.13u ng=2
-XWGATEP gate_p vss cparasitic c=5f
-XWC1P c1_p vss cparasitic c=3f
-XWTOPP top_p vss cparasitic c=3f
-XWOUTP out_p vss cparasitic c=10f
 XAN gate_n aout_n vbp vbpc vbnc vdda vss amp
 LDCN aout_n gate_n 1meg
-XCFN top_n botf_n cap_cmim w=10u l=10u
-XCSN top_n bots_n cap_cmim w=10u l=10u
-XC1N gate_n c1_n cap_cmim w=10u l=10u
-XSFNN botf_n vddd out_n vss sg13_lv_nmos w=4u l=0.13u ng=1
-XSFNP botf_n vss out_n vdda sg13_lv_pmos w=8u l=0.13u ng=2
-XSGNN top_n vddd gate_n vss sg13_lv_nmos w=2u l=0.13u ng=1
-XSGNP top_n vss gate_n vdda sg13_lv_pmos w=4u l=0.13u ng=2
+XPRED vcm vcm top_pred_p top_pred_n bots_pred_p bots_pred_n out_p out_n gate_p gate_n vss vddd
++ vss vddd vddd vss vddd vss up up_bar vddd vss vrefp vrefn vx vdda vddd vss mdac_set
+XA vcm vcm top_a_p top_a_n bots_a_p bots_a_n out_p out_n c1_p c1_n vss vddd
++ vss vddd vss vddd vss vddd up up_bar vddd vss vrefp vrefn vx vdda vddd vss mdac_set
+XB vcm vcm top_b_p top_b_n bots_b_p bots_b_n out_p out_n c1_p c1_n vss vddd
++ vss vddd vss vddd vss vddd up up_bar vddd vss vrefp vrefn vx vdda vddd vss mdac_set
+XC1P1 gate_p c1_p cap_cmim w=7.05u l=7.05u
+XC1P2 gate_p c1_p cap_cmim w=7.05u l=7.05u
+XC1N1 gate_n c1_n cap_cmim w=7.05u l=7.05u
+XC1N2 gate_n c1_n cap_cmim w=7.05u l=7.05u
+XSC1PN c1_p vddd vx vss sg13_lv_nmos w=2u l=0.13u ng=1
+XSC1PP c1_p vss vx vdda sg13_lv_pmos w=4u l=0.13u ng=2
 XSC1NN c1_n vddd vx vss sg13_lv_nmos w=2u l=0.13u ng=1
 XSC1NP c1_n vss vx vdda sg13_lv_pmos w=4u l=0.13u ng=2
-XSRPN bots_n down_bar vrefp vdda sg13_lv_pmos w=4u l=0.13u ng=1
-XSRNN bots_n up vrefn vss sg13_lv_nmos w=2u l=0.13u ng=1
-XSIFNN vcm vss botf_n vss sg13_lv_nmos w=6u l=0.13u ng=1
-XSIFNP vcm vddd botf_n vdda sg13_lv_pmos w=12u l=0.13u ng=2
-XSISNN vcm vss bots_n vss sg13_lv_nmos w=6u l=0.13u ng=1
-XSISNP vcm vddd bots_n vdda sg13_lv_pmos w=12u l=0.13u ng=2
-XSTNN top_n vss vx vss sg13_lv_nmos w=2u l=0.13u ng=1
-XSTNP top_n vddd vx vdda sg13_lv_pmos w=4u l=0.13u ng=2
-XSMANN vx vss c1_n vss sg13_lv_nmos w=2u l=0.13u ng=1
-XSMANP vx vddd c1_n vdda sg13_lv_pmos w=4u l=0.13u ng=2
-XSMBNN vx vss c1_n vss sg13_lv_nmos w=2u l=0.13u ng=1
-XSMBNP vx vddd c1_n vdda sg13_lv_pmos w=4u l=0.13u ng=2
-XSOANN vx vss out_n vss sg13_lv_nmos w=4u l=0.13u ng=1
-XSOANP vx vddd out_n vdda sg13_lv_pmos w=8u l=0.13u ng=2
-XSOBNN vx vss out_n vss sg13_lv_nmos w=4u l=0.13u ng=1
-XSOBNP vx vddd out_n vdda sg13_lv_pmos w=8u l=0.13u ng=2
+XWGATEP gate_p vss cparasitic c=5f
 XWGATEN gate_n vss cparasitic c=5f
+XWC1P c1_p vss cparasitic c=3f
 XWC1N c1_n vss cparasitic c=3f
-XWTOPN top_n vss cparasitic c=3f
+XWPREDP top_pred_p vss cparasitic c=3f
+XWPREDN top_pred_n vss cparasitic c=3f
+XWAP top_a_p vss cparasitic c=3f
+XWAN top_a_n vss cparasitic c=3f
+XWBP top_b_p vss cparasitic c=3f
+XWBN top_b_n vss cparasitic c=3f
+XWOUTP out_p vss cparasitic c=10f
 XWOUTN out_n vss cparasitic c=10f
-XSZN bots_p zero bots_n vss sg13_lv_nmos w=2u l=0.13u ng=1
-XSZP bots_p zero_bar bots_n vdda sg13_lv_pmos w=4u l=0.13u ng=2
 .ends
 
 * MAIN REPLICA
-* A main set of mdac_cds, amplifying through C1.
+* The same with main set A amplifying through C1, which floats, and the predictive set and main
+* set B idle. A second 1 MH inductor holds each C1 node at vx for the operating point.
 .subckt main_replica aout_p aout_n out_p out_n up up_bar down down_bar zero zero_bar vrefp vrefn vx vcm vbp vbpc vbnc vdda vddd vss
 XAP gate_p aout_p vbp vbpc vbnc vdda vss amp
 LDCP aout_p gate_p 1meg
 LDCC1P c1_p vx 1meg
-XCFP top_p botf_p cap_cmim w=10u l=10u
-XCSP top_p bots_p cap_cmim w=10u l=10u
-XC1P gate_p c1_p cap_cmim w=10u l=10u
-XSFPN botf_p vddd out_p vss sg13_lv_nmos w=4u l=0.13u ng=1
-XSFPP botf_p vss out_p vdda sg13_lv_pmos w=8u l=0.13u ng=2
-XSGPN top_p vddd c1_p vss sg13_lv_nmos w=2u l=0.13u ng=1
-XSGPP top_p vss c1_p vdda sg13_lv_pmos w=4u l=0.13u ng=2
-XSRPP bots_p up_bar vrefp vdda sg13_lv_pmos w=4u l=0.13u ng=1
-XSRNP bots_p down vrefn vss sg13_lv_nmos w=2u l=0.13u ng=1
-XSC1PN c1_p vss vx vss sg13_lv_nmos w=2u l=0.13u ng=1
-XSC1PP c1_p vddd vx vdda sg13_lv_pmos w=4u l=0.13u ng=2
-XSIFPN vcm vss botf_p vss sg13_lv_nmos w=6u l=0.13u ng=1
-XSIFPP vcm vddd botf_p vdda sg13_lv_pmos w=12u l=0.13u ng=2
-XSISPN vcm vss bots_p vss sg13_lv_nmos w=6u l=0.13u ng=1
-XSISPP vcm vddd bots_p vdda sg13_lv_pmos w=12u l=0.13u ng=2
-XSTPN top_p vss vx vss sg13_lv_nmos w=2u l=0.13u ng=1
-XSTPP top_p vddd vx vdda sg13_lv_pmos w=4u l=0.13u ng=2
-XSPGPN vx vss gate_p vss sg13_lv_nmos w=2u l=0.13u ng=1
-XSPGPP vx vddd gate_p vdda sg13_lv_pmos w=4u l=0.13u ng=2
-XSMBPN vx vss c1_p vss sg13_lv_nmos w=2u l=0.13u ng=1
-XSMBPP vx vddd c1_p vdda sg13_lv_pmos w=4u l=0.13u ng=2
-XSOPPN vx vss out_p vss sg13_lv_nmos w=4u l=0.13u ng=1
-XSOPPP vx vddd out_p vdda sg13_lv_pmos w=8u l=0.13u ng=2
-XSOBPN vx vss out_p vss sg13_lv_nmos w=4u l=0.13u ng=1
-XSOBPP vx vddd out_p vdda sg13_lv_pmos w=8u l=0.13u ng=2
-XWGATEP gate_p vss cparasitic c=5f
-XWC1P c1_p vss cparasitic c=3f
-XWTOPP top_p vss cparasitic c=3f
-XWOUTP out_p vss cparasitic c=10f
 XAN gate_n aout_n vbp vbpc vbnc vdda vss amp
 LDCN aout_n gate_n 1meg
 LDCC1N c1_n vx 1meg
-XCFN top_n botf_n cap_cmim w=10u l=10u
-XCSN top_n bots_n cap_cmim w=10u l=10u
-XC1N gate_n c1_n cap_cmim w=10u l=10u
-XSFNN botf_n vddd out_n vss sg13_lv_nmos w=4u l=0.13u ng=1
-XSFNP botf_n vss out_n vdda sg13_lv_pmos w=8u l=0.13u ng=2
-XSGNN top_n vddd c1_n vss sg13_lv_nmos w=2u l=0.13u ng=1
-XSGNP top_n vss c1_n vdda sg13_lv_pmos w=4u l=0.13u ng=2
-XSRPN bots_n down_bar vrefp vdda sg13_lv_pmos w=4u l=0.13u ng=1
-XSRNN bots_n up vrefn vss sg13_lv_nmos w=2u l=0.13u ng=1
+XPRED vcm vcm top_pred_p top_pred_n bots_pred_p bots_pred_n out_p out_n gate_p gate_n vss vddd
++ vss vddd vss vddd vss vddd up up_bar vddd vss vrefp vrefn vx vdda vddd vss mdac_set
+XA vcm vcm top_a_p top_a_n bots_a_p bots_a_n out_p out_n c1_p c1_n vss vddd
++ vss vddd vddd vss vddd vss up up_bar vddd vss vrefp vrefn vx vdda vddd vss mdac_set
+XB vcm vcm top_b_p top_b_n bots_b_p bots_b_n out_p out_n c1_p c1_n vss vddd
++ vss vddd vss vddd vss vddd up up_bar vddd vss vrefp vrefn vx vdda vddd vss mdac_set
+XC1P1 gate_p c1_p cap_cmim w=7.05u l=7.05u
+XC1P2 gate_p c1_p cap_cmim w=7.05u l=7.05u
+XC1N1 gate_n c1_n cap_cmim w=7.05u l=7.05u
+XC1N2 gate_n c1_n cap_cmim w=7.05u l=7.05u
+XSC1PN c1_p vss vx vss sg13_lv_nmos w=2u l=0.13u ng=1
+XSC1PP c1_p vddd vx vdda sg13_lv_pmos w=4u l=0.13u ng=2
 XSC1NN c1_n vss vx vss sg13_lv_nmos w=2u l=0.13u ng=1
 XSC1NP c1_n vddd vx vdda sg13_lv_pmos w=4u l=0.13u ng=2
-XSIFNN vcm vss botf_n vss sg13_lv_nmos w=6u l=0.13u ng=1
-XSIFNP vcm vddd botf_n vdda sg13_lv_pmos w=12u l=0.13u ng=2
-XSISNN vcm vss bots_n vss sg13_lv_nmos w=6u l=0.13u ng=1
-XSISNP vcm vddd bots_n vdda sg13_lv_pmos w=12u l=0.13u ng=2
-XSTNN top_n vss vx vss sg13_lv_nmos w=2u l=0.13u ng=1
-XSTNP top_n vddd vx vdda sg13_lv_pmos w=4u l=0.13u ng=2
-XSPGNN vx vss gate_n vss sg13_lv_nmos w=2u l=0.13u ng=1
-XSPGNP vx vddd gate_n vdda sg13_lv_pmos w=4u l=0.13u ng=2
-XSMBNN vx vss c1_n vss sg13_lv_nmos w=2u l=0.13u ng=1
-XSMBNP vx vddd c1_n vdda sg13_lv_pmos w=4u l=0.13u ng=2
-XSOPNN vx vss out_n vss sg13_lv_nmos w=4u l=0.13u ng=1
-XSOPNP vx vddd out_n vdda sg13_lv_pmos w=8u l=0.13u ng=2
-XSOBNN vx vss out_n vss sg13_lv_nmos w=4u l=0.13u ng=1
-XSOBNP vx vddd out_n vdda sg13_lv_pmos w=8u l=0.13u ng=2
+XWGATEP gate_p vss cparasitic c=5f
 XWGATEN gate_n vss cparasitic c=5f
+XWC1P c1_p vss cparasitic c=3f
 XWC1N c1_n vss cparasitic c=3f
-XWTOPN top_n vss cparasitic c=3f
+XWPREDP top_pred_p vss cparasitic c=3f
+XWPREDN top_pred_n vss cparasitic c=3f
+XWAP top_a_p vss cparasitic c=3f
+XWAN top_a_n vss cparasitic c=3f
+XWBP top_b_p vss cparasitic c=3f
+XWBN top_b_n vss cparasitic c=3f
+XWOUTP out_p vss cparasitic c=10f
 XWOUTN out_n vss cparasitic c=10f
-XSZN bots_p zero bots_n vss sg13_lv_nmos w=2u l=0.13u ng=1
-XSZP bots_p zero_bar bots_n vdda sg13_lv_pmos w=4u l=0.13u ng=2
 .ends
 
 * PLAIN REPLICA

@@ -122,6 +122,10 @@ xcomp2l s1p s1n vrefn vrefp vrefn vrefn p2 p2e p1 lo2 lo2b done2l vdda vddd 0 co
 xload2p s2p 0 cap_cmim w=11.5u l=11.5u
 xload2n s2n 0 cap_cmim w=11.5u l=11.5u
 
+* SIMULATOR
+* KLU solves the same matrix as the default solver in less CPU time.
+.option klu
+
 .control
 set num_threads=1
 save vinp vinn s1p s1n p1 p1a p1b hi1 lo1 window xstage1.mgate

@@ -17,7 +17,7 @@ xbias iref pd vbp vbpc vbnc vx vdda 0 bias
 * CLOCK AND POWER-DOWN
 vclk_source clk_source 0 pulse(0 {vdd} {tperiod/2} 100p 100p {tperiod/2-200p} {tperiod})
 rclk clk_source clk 50
-vpd_source pd_source 0 pwl(0 {vdd} 20n {vdd} 20.1n 0)
+vpd_source pd_source 0 0
 rpd pd_source pd 50
 xclock clk pd p1 p1e p2 p2e p1a p1b vddd 0 clockgen
 
@@ -27,7 +27,20 @@ vinp_source vinp_source 0 0.55
 vinn_source vinn_source 0 0.55
 rinp vinp_source vinp 50
 rinn vinn_source vinn 50
-vwindow window 0 pwl(0 0 112.5n 0 112.6n 1 162.5n 1 162.6n 0)
+vwindow window 0 pwl(0 0 62.5n 0 62.6n 1 112.5n 1 112.6n 0)
+
+* START
+* The references and the bias lines start near their settled values at tt and pd is never
+* asserted. From zero with pd held for 20 ns, the 1 pF on iref charged at 10 uA and the
+* bias took about 130 ns after the release, so set B still read 0.46 mV high at 125 ns.
+* iref starts 0.1 V above its settled 0.39 V, which overdrives the mirrors. On mismatch
+* samples 1 to 3 both sets then read within 30 uV of their values two cycles later from the
+* sample at 75 ns on.
+.ic v(vrefp)=0.80 v(vrefn)=0.30 v(iref)=0.5 v(vbp)=0.744 v(vbpc)=0.550 v(vbnc)=0.463 v(vx)=0.496
+
+* SIMULATOR
+* KLU solves the same matrix as the default solver in less CPU time.
+.option klu
 
 * STAGE 1
 xstage1 vinp vinn s1sp s1sn s1p s1n hi1 hi1b lo1 lo1b p1e p1 p1 p2 p1a p1a p1b p1b p1b p1a
@@ -48,9 +61,9 @@ xload2n s2n 0 cap_cmim w=11.5u l=11.5u
 .control
 set num_threads=1
 save vinp vinn s1p s1n p1 p1a p1b hi1 lo1 window xstage1.mgate
-* Start from zero with pd held, because the floating plates of the idle sets leave the operating
-* point without a solution and some mismatch samples then fail to start.
-tran 200p 180n uic
+* Start from the initial conditions, because the floating plates of the idle sets leave the
+* operating point without a solution and some mismatch samples then fail to start.
+tran 1n 130n uic
 let vin = v(vinp) - v(vinn)
 let mgate = v(xstage1.mgate)
 let phase1 = v(p1)

@@ -8,8 +8,10 @@ foupipe sine conversion
 
 * SIMULATOR
 * A 1e-3 relative tolerance keeps the whole-converter runs near 20 s of CPU a
-* cycle. It is 0.6 mV on a residue, well under the code-error rows.
+* cycle. It is 0.6 mV on a residue, well under the code-error rows. KLU takes
+* the same steps as the default solver in a quarter less CPU time.
 .option reltol=1e-3
+.option klu
 
 * INPUT
 * 3 cycles in 32 samples at -1 dBFS about 0.55 V, started so that the

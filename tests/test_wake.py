@@ -7,9 +7,9 @@ from wave import MeasureError, read_table
 
 PERIOD = 25e-9
 VDD = 1.2
-ASLEEP = 610e-9
-RELEASE = 706e-9
-END = RELEASE + 1344e-9
+ASLEEP = 560e-9
+RELEASE = 656e-9
+END = RELEASE + 1214e-9
 
 
 def record(tail, stop=END, reference=240, current=-8e-6, before=lambda t: 0):
@@ -31,10 +31,15 @@ def record(tail, stop=END, reference=240, current=-8e-6, before=lambda t: 0):
 
 
 def test_slow_tail_counts_until_it_settles():
-    # 20 LSB decaying with 400 ns is within 1 LSB after 400 ns * ln(20 / 1.5).
-    reference, result, _ = wake.measure(record(lambda t: 20 * np.exp(-t / 400e-9)), VDD)
+    # 20 LSB decaying with 380 ns is within 1 LSB after 380 ns * ln(20 / 1.5), at the 1007 ns edge.
+    reference, result, _ = wake.measure(record(lambda t: 20 * np.exp(-t / 380e-9)), VDD)
     assert reference == 240
-    assert 1000 < result < 1120
+    assert result == pytest.approx(1006.5, abs=1)
+
+
+def test_tail_too_slow_for_the_record_fails():
+    _, result, _ = wake.measure(record(lambda t: 20 * np.exp(-t / 400e-9)), VDD)
+    assert result > 1000
 
 
 def test_fast_wake_reads_its_time():
@@ -44,12 +49,17 @@ def test_fast_wake_reads_its_time():
 
 def test_tail_still_off_at_the_end_scores_the_full_window():
     _, result, _ = wake.measure(record(lambda t: 5), VDD)
-    assert result == pytest.approx(1344, abs=1)
+    assert result == pytest.approx(1214, abs=1)
 
 
 def test_truncated_record_fails():
     with pytest.raises(MeasureError, match="record ends"):
         wake.measure(record(lambda t: 0, stop=1600e-9), VDD)
+
+
+def test_record_a_cycle_short_of_the_window_fails():
+    with pytest.raises(MeasureError, match="record ends"):
+        wake.measure(record(lambda t: 0, stop=RELEASE + 1190e-9), VDD)
 
 
 def test_power_down_current_is_a_magnitude():

@@ -22,8 +22,9 @@ The technique follows J. Li and U.-K. Moon, "A 1.8-V 67-mW 10-bit 100-MS/s Pipel
 | cell | file | used | function |
 |---|---|---|---|
 | amp | ip/amp.sp | 12, plus a replica in bias | NMOS common-source input with NMOS cascode, cascoded PMOS current-source load |
-| mdac_cds | ip/mdac_cds.sp | 2 | stages 1 and 2: predictive set, two main sets, C1, series master switch |
-| mdac | ip/mdac.sp | 4 | stages 3 to 6: float sampling with Cs on a top node of its own, each Cs in two halves, reference switches enabled once both comparators are done |
+| mdac_cds | ip/mdac_cds.sp | 2 | stages 1 and 2: predictive set and two main sets (each an `mdac_set`), C1, two amplifiers, series master switch |
+| mdac_set | ip/mdac_cds.sp | 3 in each mdac_cds | one capacitor set: Cf and Cs of both halves as unit capacitors, their switches and the set's DAC gating |
+| mdac | ip/mdac.sp | 4 | stages 3 to 6: float sampling with Cs on a top node of its own, each Cs in two halves, reference switches enabled once both comparators are done, summing-node reset PMOS opened after the NMOS |
 | comparator | ip/comparator.sp | 15 | capacitively coupled StrongARM with SR latch, threshold by capacitor ratio, `done` once it has decided |
 | bias | ip/bias.sp | 1 | mirrors IREF, cascode biases, VX, power-down |
 | clockgen | ip/clockgen.sp | 1 | non-overlapping phases, early phases, half-rate select, power-down gating |
@@ -67,7 +68,22 @@ make sine            # the whole converter converts a 32-sample sine at tt (CORN
 make test            # unit tests, then signoff run on every configuration in signoff/
 ```
 
-`make sine` first checks the tools and installs pytest and matplotlib, then prints the 32 codes, the code error after a gain and offset fit, the skew between the main sets, each stage's output extremes and the power, and writes `build/sine/sine_tt.png` (codes against the ideal quantizer). `make bench BENCH=NAME CORNER=tt` runs one bench at one corner. Two longer runs stay outside CI and are recorded in `doc/`: `make ramp-peaks` (each stage's peak output in a full-scale ramp at ss_cold) and `make mdac1-predictive-cut` (`mdac1_gain` at ss_hot with phase 2 cut by 2 ns).
+`make sine` first checks the tools and installs pytest and matplotlib, then prints the 32 codes, the code error after a gain and offset fit, the skew between the main sets, each stage's output extremes and the power, and writes `build/sine/sine_tt.png` (codes against the ideal quantizer). `make bench BENCH=NAME CORNER=tt` runs one bench at one corner. Longer runs stay outside CI and are recorded in `doc/`:
+
+| command | what it runs | record |
+|---|---|---|
+| `make ramp-peaks` | each stage's peak output in a full-scale ramp at ss_cold | `doc/ramp_peaks.md` |
+| `make mdac1-predictive-cut` | `mdac1_gain` at ss_hot with phase 2 cut by 2 ns | |
+| `make stage-check CORNER=...` | stage 3 loaded by stage 4: gain error and common-mode shift | `doc/failures/mdac_common_mode_gain.md` |
+| `make crossings` | each block's shortest bench at the corner crossings, the comparator at input common modes of 0.45 to 0.65 V, the clock generator's margins | `doc/crossings.md` |
+
+## Layout
+
+`make layout` draws the stage-1 MDAC, `mdac_cds`, with Magic from the kit's device generators (`layout/mdac_cds.tcl`, output in `build/layout/`). Its twelve set capacitors and C1 are 28 units of 75 fF in one common-centroid array inside a ring of dummy units. `signoff run signoff/mdac_cds.toml` checks it with KLayout DRC, netgen LVS and capacitance extraction, and runs one residue row on the extracted core at tt, ss_cold and ff_hot. The core measures 69,873 um2.
+
+![Layout of mdac_cds](doc/mdac_cds_layout.png)
+
+The extracted core misses its residue row at ss_cold, so `signoff/foupipe.toml` still simulates the schematic of `mdac_cds` with its estimated wire loads, and every figure in the results above comes from schematics (see `doc/failures/mdac_cds_extracted_ss_cold.md`).
 
 The project needs ngspice 45 with XSPICE and d_cosim, Icarus Verilog, Python 3 with NumPy (pytest and matplotlib are installed by `.ci/run` and `make sine`), the IHP SG13G2 PDK under `$PDK_ROOT`, and `signoff`, the sign-off tool of this design flow (`signoff help`). `signoff run signoff/foupipe.toml` judges every row of the specification. Only a run that ends with SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed, with its reason, in `signoff/pending`.
 
@@ -77,7 +93,8 @@ The project needs ngspice 45 with XSPICE and d_cosim, Icarus Verilog, Python 3 w
 |---|---|
 | ip/ | one SPICE subcircuit a block, and the top level |
 | rtl/ | synthesisable SystemVerilog |
+| layout/ | the Magic script that draws `mdac_cds` |
 | tb/ | ngspice benches, their post scripts in tb/post, the d_cosim wrapper in tb/cosim |
-| signoff/ | the locked limits, the configuration and the pending list |
+| signoff/ | the locked limits, the converter's configuration, the analog configuration of `mdac_cds` and the pending list |
 | doc/ | the design review table, design notes and failure notes |
 | tests/ | unit tests of the measurement code; tests/cases for inputs written here, tests/fixtures for inputs from elsewhere, tests/faults for planted faults |

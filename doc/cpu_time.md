@@ -56,3 +56,81 @@ The `.ci/run` on a clean clone of commit c1aacda, with an empty HOME and nothing
 | mdac1_offset | 30 samples at tt | 3.6 to 4.6 min |
 
 The 65-minute aim is missed. The wake bench is the longest run and the next one to shorten.
+
+## Shorter starts and the KLU solver
+
+The wake and mdac1_offset benches were shortened, and KLU replaced the default sparse solver in the sine, wake, mdac1_gain and mdac1_offset decks. Every run below was made at tt on the schematics of commit fe9cb20, before and after these changes, one ngspice thread a run, while other jobs kept 6 to 9 of the 8 cores busy. Note that `rusage totalcputime` prints "Total elapsed time" in ngspice-45, so the times in the run logs are elapsed times. Short trials ran on copies of the generated decks under build/, timed with /usr/bin/time.
+
+| bench | plan's budget per run | before | after |
+|---|---|---|---|
+| wake | 25 min | 45 to 51 min (CI run of c1aacda, not rerun here) | 38.9 min |
+| sine | 20 min | 36.7 min | 28.3 min |
+| mdac1_gain | 20 min, extracted | 19.7 min | not run with KLU alone (17.9 min with KLU and a 1 ns print step) |
+| mdac1_offset | 1.5 min a sample, extracted | 4.0 to 4.8 min | 2.1 to 2.4 min |
+
+Every bench is still over its line of the ledger, and the wake bench stays the critical path of the CI run. The CI run itself was not repeated.
+
+### Wake
+
+The record now holds 560 ns of converting for the reference, the same 96 ns of power-down and 1,214 ns after the release at 656 ns, 1,870 ns in all instead of 2,050 ns. The release keeps its place 6 ns after a falling clk edge. The window after the release is the least that still shows a wake time of 1 us with its 8 settled codes, and the post script fails a shorter record as before. The reference codes are read from 462 ns on. In the sine bench at tt every code from the sample at 150 ns on (read at 293 ns) lies within 1.4 LSB of the fit, so the reference codes lie well past the start-up from the operating point.
+
+| figure (wake, tt, schematic) | before (CI run of c1aacda) | after |
+|---|---|---|
+| wake_ns | 381 | 381.5 |
+| reference_code | | 241 |
+| pd_current_ua | not listed at tt (9.72 at ff_hot) | 1.04 |
+
+### mdac1_offset
+
+Three things set the 4 minutes. The bias starts from zero with pd held for 20 ns, and after the release the 1 pF on iref charges at 10 uA, so vbp, vbpc and vbnc were still 25 mV from their final values at the sample at 125 ns. The references start from zero behind 10 ohm and 1 nF. The 200 ps print step caps the time step, which holds a quarter of the 500 steps of each cycle. In the trials each accepted step took about 5 Newton iterations at reltol 1e-4, and 29% of the steps were rejected.
+
+A copy run on to 255 ns (sample 1) showed that set B of the old window had not settled: it read 1.141 mV at 125 ns and 0.679 mV at 175 and 225 ns, while set A moved by 9 uV. The bench now starts with the references and bias lines at their settled tt values (iref 0.1 V high, which overdrives the mirrors), never asserts pd, measures the samples at 75 ns (set B) and 100 ns (set A), ends at 130 ns, uses a 1 ns print step and KLU. Copies run on to 180 ns show both sets within 30 uV of their values two cycles later (samples 2 and 3 with the new start, sample 1 without KLU).
+
+| sample (mdac1_offset, tt, schematic) | offset_mv before | offset_mv after | set_difference_mv before | set_difference_mv after | run time before | run time after |
+|---|---|---|---|---|---|---|
+| 1 | 1.141 | 0.787 | 0.345 | 0.106 | 4.8 min | 2.4 min |
+| 2 | 1.103 | 1.401 | 0.111 | 0.279 | 4.3 min | 2.3 min |
+| 3 | 0.773 | 0.779 | 0.816 | 0.435 | 4.0 min | 2.1 min |
+
+Set A moved by 6 to 19 uV in every sample. Set B moved by 0.39 to 0.46 mV, always downwards, which is the error of the old window. offset_mv therefore moved by more than 0.1 mV in samples 1 and 2, and set_difference_mv in all three. The mismatch row keeps its margin. Over all 30 samples the new bench gave 2.05 mV at most (sample 15) against 3 mV and set differences up to 1.35 mV (`signoff sim signoff/foupipe.toml mdac1_offset --samples 30 -j 8` on the cells of the next landing, 11.5 minutes of wall time for the 30 samples).
+
+| trial (mdac1_offset, tt, sample 1) | record | accepted steps | rejected steps | Newton iterations | CPU time | result |
+|---|---|---|---|---|---|---|
+| old deck run on | 255 ns | 5,158 | | | 327 s elapsed | set B settles only at 175 ns |
+| pd released at 2 ns, bias outputs and references preset, 1 ns print step | 205 ns | 3,712 | 1,506 | 19,314 | 254 s | the bias restarts from pd, set B settles at 125 ns |
+| pd never asserted, iref preset to 0.5 V | 205 ns | 3,659 | 1,502 | 19,062 | 269 s | settled from 75 ns, kept |
+| as above, iref preset to its settled 0.39 V, KLU | 180 ns | 3,228 | 1,318 | 16,766 | 207 s | set B 23 uV off at 75 ns, slower start |
+
+### Solver settings
+
+Each setting was tried alone on the sine deck cut to 400 ns (16 cycles) and compared with the same copy unchanged, by the codes at every clk edge and by the stage-1 output 0.3 ns before each rising edge.
+
+| trial (sine, tt, 400 ns) | accepted steps | rejected steps | Newton iterations | CPU time | codes | stage-1 output |
+|---|---|---|---|---|---|---|
+| unchanged | 3,370 | 1,143 | 19,278 | 609 s | | |
+| KLU | 3,370 | 1,143 | 19,280 | 463 s | identical | within 0.4 uV |
+| print step 2.5 ns | 3,256 | 1,158 | 19,372 | 560 s | identical | within 1.2 mV |
+| xtrtol 14 | 2,460 | 773 | 15,296 | 559 s | identical | within 1.1 mV |
+
+KLU takes the same steps and iterations and saves a quarter of the CPU time, so it was kept. The 2.5 ns print step saves no iterations. xtrtol 14 saves a fifth of the iterations, and the whole sine bench with KLU and xtrtol 14 took 22.3 min, but one of its 51 codes changed (110 to 109 at 1,063 ns) and fit_gain moved from 1.0052 to 1.0071, so it was dropped. chgtol and abstol were not tried.
+
+The whole sine bench with KLU alone took 28.3 min against 36.7 min, and every code and every printed figure is the same as before.
+
+| figure (sine, tt, schematic) | before | KLU |
+|---|---|---|
+| code_error_lsb | 1 | 1 |
+| fit_gain | 1.0052 | 1.0052 |
+| power_mw | 4.4329 | 4.4329 |
+| window_low_v | 0.35315 | 0.35315 |
+| window_high_v | 0.76396 | 0.76396 |
+
+mdac1_gain was run once with KLU and a 1 ns print step. gain_error_pct stayed within 0.001 points, but the slope of set A at code -1 moved by 0.044 points, which could move the figure at a corner where that region binds. The deck therefore keeps its 200 ps print step and takes KLU alone, which was not run in full.
+
+| figure (mdac1_gain, tt, schematic) | 200 ps, default solver | 1 ns, KLU |
+|---|---|---|
+| gain_error_pct | 0.3705 | 0.3697 |
+| slope_error_pct | 0.3478 | 0.3480 |
+| residue_deviation_pct | 0.3705 | 0.3697 |
+| gain_error_a_minus_pct | 0.2519 | 0.2078 |
+| gain_error_b_minus_pct | 0.2596 | 0.2449 |
+| run time | 19.7 min | 17.9 min |

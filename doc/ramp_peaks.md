@@ -55,3 +55,22 @@ Because every +1 or -1 decision doubles what the stages before have lost, a smal
 ## Stage 1 error after the first step
 
 The first sample that each capacitor set of stage 1 takes after the 0.5 V step from mid-scale to the first level is off by +52 to +69 mV differential (the predictive set at level 0, the two main sets at levels 0 and 1). At later levels, where the input moves by 32 mV a cycle, the error is -10 to -27 mV. This points to a memory of the previous sample in each set and should be checked with a bench of stage 1 alone.
+
+## Rerun with float sampling in stages 3 to 6
+
+We reran `make ramp-peaks` at ss_cold on the cells of this landing: float sampling, the DAC gated on `done` and the reset PMOS opened after the NMOS in `mdac`, and `mdac_cds` as one set subcircuit used three times, still with Cs on the Cf top. The run took about 40 minutes of wall time while seven other runs shared the machine.
+
+| Stage | Phase | p high (V) | p low (V) | n high (V) | n low (V) | Mean common mode (V) | Lowest common mode (V) | Inside |
+|---|---|---|---|---|---|---|---|---|
+| 1 | predictive | 0.785 | 0.294 | 0.786 | 0.290 | 0.540 | 0.534 | yes |
+| 1 | main | 0.776 | 0.273 | 0.774 | 0.276 | 0.528 | 0.522 | yes |
+| 2 | predictive | 0.760 | 0.280 | 0.753 | 0.274 | 0.529 | 0.508 | yes |
+| 2 | main | 0.735 | 0.223 | 0.725 | 0.234 | 0.499 | 0.474 | no |
+| 3 | main | 0.728 | 0.226 | 0.716 | 0.241 | 0.498 | 0.471 | no |
+| 4 | main | 0.714 | 0.238 | 0.703 | 0.256 | 0.498 | 0.470 | no |
+| 5 | main | 0.690 | 0.260 | 0.678 | 0.285 | 0.497 | 0.469 | no |
+| 6 | main | 0.640 | 0.307 | 0.634 | 0.341 | 0.498 | 0.470 | yes |
+
+The run printed `window_high_v = 0.78626` (stage 1) and `window_low_v = 0.22249` (stage 2, main residue).
+
+Stages 3 to 6 now pass the common mode on unchanged, within 1 mV from stage 3 to stage 6, where the first cut lost 10 to 30 mV a stage and doubled it at every decision of +1 or -1. Stage 6 stays inside the window. The low end is now set by stage 2: its main residue takes the common mode from 0.528 V to 0.499 V on average, and to 0.474 V at its lowest, because `mdac_cds` still gives the common mode a gain of two at codes +1 and -1. Stages 2 to 5 then leave the window at the low end by up to 48 mV at the full-scale ends, while the -1 dBFS sine keeps every stage inside it (rows `stage_window_low` and `stage_window_high`). Float sampling in `mdac_cds`, which stands in `signoff/pending` under `mdac_cds_structure`, removes this doubling.

@@ -81,6 +81,17 @@ The common-mode gain is 0.971 on either side of 0.55 V. It stays below one becau
 
 The loop bench at ss_cold gives 57.9 deg differential and 62.7 deg common for the stage-6-into-flash replica, with the changed cell and with the cell as drawn alike (about 4 minutes of CPU a run). The replica holds the early phase low, so the added inverters only load the supply there.
 
-The gain error at ss_cold rose from 3.16% to 3.35%, so the change is not yet in `mdac`. Read 0.9 ns before the end of the amplify phase, the tt gain error rises as well, from 2.92% to 3.17%. After the change the residue at code -1 moves up by 1 to 2 mV and at code +1 down by as much, while at code 0 it does not move, as if the reference step had grown by about 0.3%. Part of it may follow the output common mode, which moved 20 mV lower toward the weaker end of the amplifier window. The eighth-size dummies, which put the common mode 6 mV lower again, gave 3.22% at tt with the same early read. This is not explained yet.
+The gain error at ss_cold rose from 3.16% to 3.35%, so at first the change was kept out of `mdac`. Read 0.9 ns before the end of the amplify phase, the tt gain error rises as well, from 2.92% to 3.17%. After the change the residue at code -1 moves up by 1 to 2 mV and at code +1 down by as much, while at code 0 it does not move, as if the reference step had grown by about 0.3%. Part of it may follow the output common mode, which moved 20 mV lower toward the weaker end of the amplifier window. The eighth-size dummies, which put the common mode 6 mV lower again, gave 3.22% at tt with the same early read. This is not explained yet.
 
 The residue is read 0.5 ns before the end of the amplify phase, after the early phase of stage 4 has fallen (0.61 ns before the end at tt, 0.77 ns at ss_cold), so the switch edges of stage 4 reach the read. Read 0.9 ns before the end instead, the mean shift before the change was 16.6 mV at tt and 2.8 mV at ss_cold (20.1 and 8.2 mV at the usual read). After the change it was -0.3 mV at ss_cold at either read. The spread of about 6 mV between samples at ss_cold stays at both reads and is not explained yet.
+
+### In the cell
+
+The change is now in `mdac`. A stage gain error of 3.4% in stage 3 is divided by the gain of stages 1 and 2 before it reaches the input, while a shift of 20 mV a stage adds up over four stages and is what takes the outputs toward the window's ends. `stage_check` on the cell itself (10 to 11 minutes a run, four runs sharing the machine with other work):
+
+| corner | largest shift | mean, codes -1, 0, +1 | gain error | output range |
+|---|---|---|---|---|
+| tt | 1.3 mV | +0.6, +0.8, +0.6 mV | 2.88% | 0.306 to 0.794 V |
+| ss_cold | 4.0 mV | -0.2, -1.5, +0.2 mV | 3.37% | 0.307 to 0.795 V |
+| ss_hot | 1.8 mV | -0.1, -0.7, 0.0 mV | 3.52% | 0.308 to 0.793 V |
+| ff_hot | 4.5 mV | -3.5, -3.6, -3.6 mV | 3.96% | 0.305 to 0.790 V |

@@ -266,8 +266,12 @@ where each case stands on this netlist.
      - serious
      - ``mdac1_gain`` in one pass (22 to 25 min a run against 42). The wake
        bench did not get faster, and the new cells made the whole-converter
-       benches slower. The CI run of commit c1aacda took 83 minutes on 8
-       cores, so the 65-minute aim is missed, see ``doc/cpu_time.md``.
+       benches slower. KLU, a shorter wake record and a preset start of
+       ``mdac1_offset`` (2.4 to 3.0 min a sample against 3.6 to 4.6) cut
+       the run-minutes from about 600 to 560, but the CI run of commit
+       e2812a6 still took 83 minutes on 8 cores, with the wake run at
+       ss_cold last, so the 65-minute aim is missed, see
+       ``doc/cpu_time.md``.
      - ``doc/cpu_time.md``, with each landing.
    * - V14
      - ``make sine`` failed at the end on a fresh machine for lack of

@@ -33,31 +33,35 @@ The technique follows J. Li and U.-K. Moon, "A 1.8-V 67-mW 10-bit 100-MS/s Pipel
 
 ## Results
 
-All figures come from one `.ci/run` on a clean clone of commit c1aacda (21 December 2026), which ran `signoff run signoff/foupipe.toml` (SIGNOFF OPEN) on the schematics with estimated wire loads. No block is drawn yet, so no figure comes from an extracted layout.
+All figures come from one `.ci/run` on a clean clone of commit e2812a6 (21 December 2026), which ran `signoff run` on `signoff/foupipe.toml` and `signoff/mdac_cds.toml` (SIGNOFF OPEN on both). The rows of `signoff/foupipe.toml` ran on schematics with estimated wire loads. The stage-1 MDAC is drawn, but only its own residue row in `signoff/mdac_cds.toml` comes from its extracted layout (see Layout below).
 
 | figure | limit | result | corner | status |
 |---|---|---|---|---|
-| stage-1 residue gain error | at most 0.4% | 1.24% (0.37% tt, 0.33% ss_hot, 1.13% ff_hot) | ss_cold | missed, pending |
-| stage-1 offset after CDS, 30 samples | at most 3 mV | 2.20 mV (main sets differ by up to 2.03 mV) | tt | met on the schematic |
+| stage-1 residue gain error | at most 0.4% | 1.23% (0.37% tt, 0.33% ss_hot, 1.13% ff_hot) | ss_cold | missed, pending |
+| stage-1 offset after CDS, 30 samples | at most 3 mV | 2.05 mV (main sets differ by up to 1.35 mV) | tt | met on the schematic |
 | comparator threshold error, 30 samples | at most 50 mV | 17.75 mV | tt | met |
+| comparator threshold error without mismatch (project row) | at most 10 mV | 0.75 mV | ss_hot | met |
 | sine code error after gain and offset fit | at most 2 LSB | 1 LSB | tt | met |
 | sine code error at every corner | at most 3 LSB | 2 LSB (1 tt, 1 ss_hot, 1 ff_hot) | ss_cold | met |
-| stage outputs in the sine | 0.27 to 0.83 V | 0.329 to 0.783 V | ss_cold, ff_hot | met |
-| power at 40 MS/s | at most 6 mW | 4.43 mW | tt | met |
-| wake time after power-down release | at most 1 us | 406 ns (381 tt, 406 ss_hot, 256 ff_hot) | ss_cold | met |
-| analog power-down current | at most 20 uA | 9.72 uA | ff_hot | met |
-| amplifier gain over 0.27 to 0.83 V | at least 40 dB | 36.2 dB (39.8 tt, 43.5 ss_cold, 37.3 ss_hot) | ff_hot | missed, pending |
-| amplifier phase margin, least of all loops | at least 60 deg | 23.9 deg (71.7 tt, 59.3 ss_hot, 81.0 ff_hot) | ss_cold | missed, pending |
+| stage outputs in the sine (project rows) | 0.27 to 0.83 V | 0.331 to 0.797 V | ss_cold, ff_hot | met |
+| power at 40 MS/s | at most 6 mW | 4.44 mW | tt | met |
+| wake time after power-down release | at most 1 us | 406 ns (381 tt, 381 ss_hot, 256 ff_hot) | ss_cold | met |
+| analog power-down current | at most 20 uA | 9.44 uA | ff_hot | met |
+| amplifier gain over 0.27 to 0.83 V (project row) | at least 40 dB | 36.2 dB (39.8 tt, 43.5 ss_cold, 37.3 ss_hot) | ff_hot | missed, pending |
+| amplifier phase margin, least of all loops | at least 60 deg | 23.2 deg (71.4 tt, 59.1 ss_hot, 81.0 ff_hot) | ss_cold | missed, pending |
 | bias start-up after release and supply ramp | at most 500 ns | 315 ns | ss_cold | met |
+| stage-1 main residue error, extracted layout (`mdac_cds` row) | at most 8 mV | 43.5 mV (4.55 tt, 2.35 ff_hot) | ss_cold | missed, pending |
 | model rows, logic bench, flow | | not built | | pending |
 
-Stages 3 to 6 sample their Cs differentially (float sampling), so their common-mode gain is one, and their reference switches wait until both comparators of the stage have decided. Their output common mode still sits 20 mV above their input's at tt (`make stage-check`). Stages 1 and 2 keep the first structure for now, see `doc/failures/mdac_cds_float_sampling.md`. The plan behind these changes and its review are in `doc/stage_plan.md` and `doc/design_review.rst`.
+The planted comparator fault (threshold capacitor ratio halved) and the planted layout fault (a Cf unit wired into Cs) were both caught in that run.
 
-The sine bench evaluates the ideal quantizer at one instant for both main sets, the mean delay of their top-plate switches after the falling clk edge, less the lag of the voltage across Cs behind the input pins, which the same run measures (0.32 ns at tt, 1.84 ns at ss_cold). `doc/sine_timing.md` tells how the instant was found.
+Stages 3 to 6 sample their Cs differentially (float sampling), so their common-mode gain is one, their reference switches wait until both comparators of the stage have decided, and their output common mode stays within 5 mV of their input's at every corner (`make stage-check`, see `doc/failures/mdac_common_mode_gain.md`). Stages 1 and 2 keep Cs on the Cf top for now, see `doc/failures/mdac_cds_float_sampling.md`, so a full-scale ramp still takes stage 2 to 0.222 V at ss_cold (`doc/ramp_peaks.md`). The plan behind these changes and its review are in `doc/stage_plan.md` and `doc/design_review.rst`.
+
+The sine bench evaluates the ideal quantizer at one instant for both main sets, the mean delay of their top-plate switches after the falling clk edge, less the lag of the voltage across Cs behind the input pins, which the same run measures (0.32 ns at tt, 1.83 ns at ss_cold). `doc/sine_timing.md` tells how the instant was found.
 
 ![Codes of the 32-sample sine at tt against the ideal quantizer](doc/sine_tt.png)
 
-The picture is written by `tb/plot_sine.py` from a tt sine run of the same netlist made before that CI run, which gave the same codes.
+The picture is written by `tb/plot_sine.py` from the tt sine run of that CI run.
 
 ## Use
 

@@ -134,3 +134,20 @@ mdac1_gain was run once with KLU and a 1 ns print step. gain_error_pct stayed wi
 | gain_error_a_minus_pct | 0.2519 | 0.2078 |
 | gain_error_b_minus_pct | 0.2596 | 0.2449 |
 | run time | 19.7 min | 17.9 min |
+
+## CI run of commit e2812a6
+
+The `.ci/run` on a clean clone of commit e2812a6, with an empty HOME and nothing else running on the 8 cores, took 4,958 s (82.6 minutes). The sign-off of `signoff/foupipe.toml` took 4,587 s for its rows and 81 s for the planted comparator fault, and `signoff/mdac_cds.toml` (DRC, LVS, extraction, its residue row at three corners on the extracted core and the planted layout fault) about 4 minutes. The times below are the spans from each run's deck to its last log, with eight runs sharing the cores.
+
+| bench | plan's budget per run | runs | one run | all runs |
+|---|---|---|---|---|
+| wake | 25 min | 4 corners | 41.8 to 51.1 min (51.1 at ss_cold) | 184 min |
+| sine | 20 min | 4 corners | 30.5 to 36.8 min | 133 min |
+| mdac1_gain | 20 min | 4 corners | 20.4 to 22.7 min | 86 min |
+| mdac1_offset | 1.5 min | 30 samples at tt | 2.4 to 3.0 min | 81 min |
+| comp_offset | 1.1 min | 30 samples at tt and 4 corners | 0.9 to 1.3 min | 40 min |
+| loop | 6 min | 4 corners | 6.1 to 7.2 min | 26 min |
+| bias_start, amp_window | | 4 corners each | under 0.3 min | 1.4 min |
+| mdac_cds_residue (extracted) | 20 min for three corners | 3 corners | about 3 min | about 10 min |
+
+That is about 560 run-minutes, against about 600 in the CI run of commit c1aacda, while this landing added the comparator threshold row, its fault and the analog configuration. Under eight parallel runs the wake bench gained nothing from KLU and its shorter record: it took 46 min at tt against 38.9 min with six to nine runs beside it. It starts about 25 minutes in, after the mdac1_gain runs, and its ss_cold run ends the sign-off, so the wall time stayed at 83 minutes. The 65-minute aim is missed again. The next candidates are the wake bench's 560 ns of reference converting, which a shorter start from preset bias lines as in mdac1_offset could halve, and the order in which the runs start.

@@ -148,31 +148,35 @@ def measure_margin(folder):
     return 1e12 * master_margins(table, supply(table)).min()
 
 
+def released(folder, name, edge, offset_ps, widths, label, phases=PHASES):
+    table = read_table(Path(folder) / name, RELEASE_COLUMNS)
+    return release_case(table, supply(table), edge, offset_ps, widths, label, phases)
+
+
+def reference_widths(folder):
+    reference = read_table(Path(folder) / "release_reference.txt", RELEASE_COLUMNS)
+    return steady_widths(reference, supply(reference))
+
+
 def measure_release(folder):
-    folder = Path(folder)
-    reference = read_table(folder / "release_reference.txt", RELEASE_COLUMNS)
-    widths = steady_widths(reference, supply(reference))
+    widths = reference_widths(folder)
     cases = []
     for edge in EDGES:
         for offset_ps in OFFSETS_PS:
-            table = read_table(folder / f"release_{edge}_{offset_ps}.txt", RELEASE_COLUMNS)
             label = f"release {edge} {offset_ps} ps"
-            cases.append(release_case(table, supply(table), edge, offset_ps, widths, label))
+            cases.append(released(folder, f"release_{edge}_{offset_ps}.txt", edge, offset_ps, widths, label))
     return cases
 
 
 def measure_boundary(folder):
     """The records released just before and just after each edge's decision point."""
-    folder = Path(folder)
-    reference = read_table(folder / "release_reference.txt", RELEASE_COLUMNS)
-    widths = steady_widths(reference, supply(reference))
+    widths = reference_widths(folder)
     cases = []
     for edge in EDGES:
         pair = []
         for outcome in OUTCOMES:
-            table = read_table(folder / f"boundary_{edge}_{outcome}.txt", RELEASE_COLUMNS)
             label = f"boundary {edge} {outcome}"
-            case = release_case(table, supply(table), edge, None, widths, label, BOUNDARY_PHASES)
+            case = released(folder, f"boundary_{edge}_{outcome}.txt", edge, None, widths, label, BOUNDARY_PHASES)
             if case["caught"] != (outcome == "caught"):
                 raise MeasureError(f"{label}: the present phase {'waits' if outcome == 'caught' else 'starts at once'}")
             pair.append(case)

@@ -75,9 +75,8 @@ crossings:
 
 # LAYOUT
 # Magic falls back to its console after a script error, so stdin is closed and the GDS is
-# checked afterwards.
-# LVS compares the layout with the cell less its estimated wire loads, which the extraction
-# replaces.
+# checked afterwards. LVS compares the layout with the cell less its estimated wire loads,
+# which the extraction replaces.
 layout:
 	rm -f build/layout/mdac_cds.gds
 	mkdir -p build/layout

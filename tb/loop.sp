@@ -25,29 +25,26 @@ vpd pd 0 0
 xbias iref pd vbp vbpc vbnc vx vdda 0 bias
 
 * DAC CODE
-* code=1 sends the p bottom plates to vrefp and the n ones to vrefn, code=0 shorts them together.
-vup up 0 {vdd*code}
-vup_bar up_bar 0 {vdd*(1-code)}
-vdown down 0 0
-vdown_bar down_bar 0 {vdd}
-vzero zero 0 {vdd*(1-code)}
-vzero_bar zero_bar 0 {vdd*code}
+* code=1 is a decision of +1 (hi and lo high) and code=0 a decision of 0 (lo high only). The
+* cells' own gating turns them into reference switch states.
+vhi hi 0 {vdd*code}
+vhib hib 0 {vdd*(1-code)}
 
 * PREDICTIVE REPLICA
 * The three capacitor sets of mdac_cds, C1 and its switches, with the predictive set amplifying
 * and both main sets idle, their switches off. Wire loads follow the cell. A 1 MH inductor sets
 * each amplifier input at its trip point and is open from 100 kHz up.
-.subckt predictive_replica aout_p aout_n out_p out_n up up_bar down down_bar zero zero_bar vrefp vrefn vx vcm vbp vbpc vbnc vdda vddd vss
+.subckt predictive_replica aout_p aout_n out_p out_n hi hib vrefp vrefn vx vcm vbp vbpc vbnc vdda vddd vss
 XAP gate_p aout_p vbp vbpc vbnc vdda vss amp
 LDCP aout_p gate_p 1meg
 XAN gate_n aout_n vbp vbpc vbnc vdda vss amp
 LDCN aout_n gate_n 1meg
 XPRED vcm vcm top_pred_p top_pred_n bots_pred_p bots_pred_n out_p out_n gate_p gate_n vss vddd
-+ vss vddd vddd vss vddd vss up up_bar vddd vss vrefp vrefn vx vdda vddd vss mdac_set
++ vss vddd vddd vss vddd vss hi hib vddd vss vrefp vrefn vx vdda vddd vss mdac_set
 XA vcm vcm top_a_p top_a_n bots_a_p bots_a_n out_p out_n c1_p c1_n vss vddd
-+ vss vddd vss vddd vss vddd up up_bar vddd vss vrefp vrefn vx vdda vddd vss mdac_set
++ vss vddd vss vddd vss vddd hi hib vddd vss vrefp vrefn vx vdda vddd vss mdac_set
 XB vcm vcm top_b_p top_b_n bots_b_p bots_b_n out_p out_n c1_p c1_n vss vddd
-+ vss vddd vss vddd vss vddd up up_bar vddd vss vrefp vrefn vx vdda vddd vss mdac_set
++ vss vddd vss vddd vss vddd hi hib vddd vss vrefp vrefn vx vdda vddd vss mdac_set
 XC1P1 gate_p c1_p cap_cmim w=7.05u l=7.05u
 XC1P2 gate_p c1_p cap_cmim w=7.05u l=7.05u
 XC1N1 gate_n c1_n cap_cmim w=7.05u l=7.05u
@@ -73,7 +70,7 @@ XWOUTN out_n vss cparasitic c=10f
 * MAIN REPLICA
 * The same with main set A amplifying through C1, which floats, and the predictive set and main
 * set B idle. A second 1 MH inductor holds each C1 node at vx for the operating point.
-.subckt main_replica aout_p aout_n out_p out_n up up_bar down down_bar zero zero_bar vrefp vrefn vx vcm vbp vbpc vbnc vdda vddd vss
+.subckt main_replica aout_p aout_n out_p out_n hi hib vrefp vrefn vx vcm vbp vbpc vbnc vdda vddd vss
 XAP gate_p aout_p vbp vbpc vbnc vdda vss amp
 LDCP aout_p gate_p 1meg
 LDCC1P c1_p vx 1meg
@@ -81,11 +78,11 @@ XAN gate_n aout_n vbp vbpc vbnc vdda vss amp
 LDCN aout_n gate_n 1meg
 LDCC1N c1_n vx 1meg
 XPRED vcm vcm top_pred_p top_pred_n bots_pred_p bots_pred_n out_p out_n gate_p gate_n vss vddd
-+ vss vddd vss vddd vss vddd up up_bar vddd vss vrefp vrefn vx vdda vddd vss mdac_set
++ vss vddd vss vddd vss vddd hi hib vddd vss vrefp vrefn vx vdda vddd vss mdac_set
 XA vcm vcm top_a_p top_a_n bots_a_p bots_a_n out_p out_n c1_p c1_n vss vddd
-+ vss vddd vddd vss vddd vss up up_bar vddd vss vrefp vrefn vx vdda vddd vss mdac_set
++ vss vddd vddd vss vddd vss hi hib vddd vss vrefp vrefn vx vdda vddd vss mdac_set
 XB vcm vcm top_b_p top_b_n bots_b_p bots_b_n out_p out_n c1_p c1_n vss vddd
-+ vss vddd vss vddd vss vddd up up_bar vddd vss vrefp vrefn vx vdda vddd vss mdac_set
++ vss vddd vss vddd vss vddd hi hib vddd vss vrefp vrefn vx vdda vddd vss mdac_set
 XC1P1 gate_p c1_p cap_cmim w=7.05u l=7.05u
 XC1P2 gate_p c1_p cap_cmim w=7.05u l=7.05u
 XC1N1 gate_n c1_n cap_cmim w=7.05u l=7.05u
@@ -110,10 +107,9 @@ XWOUTN out_n vss cparasitic c=10f
 
 * PLAIN REPLICA
 * One plain stage built from the cell's own network, amplifying with both comparators done.
-* code=1 puts hi and lo high, code=0 only lo. A 1 MH inductor sets each amplifier input at its
-* trip point and is open from 100 kHz up.
-.subckt plain_replica aout_p aout_n out_p out_n up up_bar down down_bar zero zero_bar vrefp vrefn vx vcm vbp vbpc vbnc vdda vddd vss
-XNETWORK vcm vcm out_p out_n sum_p sum_n up up_bar vddd vss vddd vddd vss vss vddd
+* A 1 MH inductor sets each amplifier input at its trip point and is open from 100 kHz up.
+.subckt plain_replica aout_p aout_n out_p out_n hi hib vrefp vrefn vx vcm vbp vbpc vbnc vdda vddd vss
+XNETWORK vcm vcm out_p out_n sum_p sum_n hi hib vddd vss vddd vddd vss vss vddd
 + vrefp vrefn vx vdda vddd vss mdac_network
 XAP sum_p aout_p vbp vbpc vbnc vdda vss amp
 LDCP aout_p sum_p 1meg
@@ -122,7 +118,7 @@ LDCN aout_n sum_n 1meg
 .ends
 
 * STAGE-1 PREDICTIVE INTO STAGE 2 SAMPLING
-xpredictive1 ap1 an1 bp1 bn1 up up_bar down down_bar zero zero_bar
+xpredictive1 ap1 an1 bp1 bn1 hi hib
 + vrefp vrefn vx vcm vbp vbpc vbnc vdda vddd 0 predictive_replica
 vsp1 bp1 ap1 dc 0 ac {(sel==1)*kv}
 vsn1 bn1 an1 dc 0 ac {(sel==1)*kv*sign}
@@ -137,7 +133,7 @@ xcomp1h bp1 bn1 vrefp vrefn vrefn vrefn vddd vddd 0 h1 hb1 dh1 vdda vddd 0 compa
 xcomp1l bp1 bn1 vrefn vrefp vrefn vrefn vddd vddd 0 l1 lb1 dl1 vdda vddd 0 comparator
 
 * STAGE-1 MAIN INTO STAGE 2 SAMPLING
-xmain2 ap2 an2 bp2 bn2 up up_bar down down_bar zero zero_bar
+xmain2 ap2 an2 bp2 bn2 hi hib
 + vrefp vrefn vx vcm vbp vbpc vbnc vdda vddd 0 main_replica
 vsp2 bp2 ap2 dc 0 ac {(sel==2)*kv}
 vsn2 bn2 an2 dc 0 ac {(sel==2)*kv*sign}
@@ -152,7 +148,7 @@ xcomp2h bp2 bn2 vrefp vrefn vrefn vrefn 0 0 0 h2 hb2 dh2 vdda vddd 0 comparator
 xcomp2l bp2 bn2 vrefn vrefp vrefn vrefn 0 0 0 l2 lb2 dl2 vdda vddd 0 comparator
 
 * STAGE-2 PREDICTIVE INTO STAGE 3 AMPLIFYING
-xpredictive3 ap3 an3 bp3 bn3 up up_bar down down_bar zero zero_bar
+xpredictive3 ap3 an3 bp3 bn3 hi hib
 + vrefp vrefn vx vcm vbp vbpc vbnc vdda vddd 0 predictive_replica
 vsp3 bp3 ap3 dc 0 ac {(sel==3)*kv}
 vsn3 bn3 an3 dc 0 ac {(sel==3)*kv*sign}
@@ -166,7 +162,7 @@ xcomp3h bp3 bn3 vrefp vrefn vrefn vrefn 0 0 0 h3 hb3 dh3 vdda vddd 0 comparator
 xcomp3l bp3 bn3 vrefn vrefp vrefn vrefn 0 0 0 l3 lb3 dl3 vdda vddd 0 comparator
 
 * STAGE 6 INTO THE FLASH
-xplain4 ap4 an4 bp4 bn4 up up_bar down down_bar zero zero_bar
+xplain4 ap4 an4 bp4 bn4 hi hib
 + vrefp vrefn vx vcm vbp vbpc vbnc vdda vddd 0 plain_replica
 vsp4 bp4 ap4 dc 0 ac {(sel==4)*kv}
 vsn4 bn4 an4 dc 0 ac {(sel==4)*kv*sign}

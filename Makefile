@@ -1,5 +1,6 @@
 CORNER ?= tt
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+LONGEST := signoff/foupipe.toml
 VVP := build/rtl/foupipe_cosim.vvp
 RTL := rtl/foupipe_align.sv tb/cosim/foupipe_cosim.sv
 
@@ -89,8 +90,17 @@ layout:
 unit:
 	python3 -m pytest -q tests
 
+# The shorter configurations run beside the longest one, which keeps the terminal,
+# and their logs are printed after it.
 test: rtl layout unit
-	for config in $(CONFIGS); do signoff run $$config || exit 1; done
+	@status=0; pids=""; others="$(filter-out $(LONGEST),$(CONFIGS))"; \
+	for config in $$others; do \
+	  signoff run $$config > build/$$(basename $$config .toml).signoff.log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	signoff run $(LONGEST) || status=1; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $$others; do cat build/$$(basename $$config .toml).signoff.log; done; \
+	exit $$status
 
 clean:
 	rm -rf build

@@ -7,27 +7,32 @@ cd $out
 # Rows from the bottom up, each one device type on one bulk net, with the patterns of the devices
 # that keep their gate contact at the bottom and of those turned gate up. The switches of the
 # top plates, C1 and the amplifier input sit below the capacitor array, and those of the bottom
-# plates above it, so that top-plate and bottom-plate wires never share a channel.
+# plates above it, so that top-plate and bottom-plate wires never share a channel. The DAC
+# gating sits above the array too, next to the reference switches that it drives, because its
+# 1 um gates are too weak for a line across the block.
 set stack {
-    {row vddd down 120 {XB[0-9M]* */XG*} {}}
-    {row nmos down 120 {XB[0-9M]* */XG*} {}}
+    {row vddd down 120 {XB[0-9M]*} {}}
+    {row nmos down 120 {XB[0-9M]*} {}}
     {row vdda down 200 {*/XST* */XSG* XSC1*} {}}
     {row nmos down 200 {*/XST* */XSG* XSC1* XA?/XM2} {XA?/XM1}}
     {array}
     {row vdda up 200 {} {*/XSI* */XSF* */XSR* */XSZ* XSM* XA?/XM3 XA?/XM4}}
-    {row nmos up 200 {} {*/XSI* */XSF* */XSR* */XSZ* XSM*}}
+    {row nmos up 200 {} {*/XSI* */XSF* */XSR* */XSZ* XSM* */XG*}}
+    {row vddd up 200 {} {*/XG*}}
 }
 set device_gap 0.6
 set tap_height 0.3
 set tap_contact 0.16
 set tap_gap 0.5           ;# device box to the tap strip
 set track_pitch 0.5
+set shield_gap 1.0        ;# guarded track to its vss shields
 set half_gap 0.3          ;# keeps stubs from the rows above and below apart in a channel
-set trunk_pitch 0.5
+set trunk_pitch 1.5
 set unit_side 7.05        ;# 75.7 fF cap_cmim unit, two per 150 fF capacitor
-set unit_pitch_x 15.0
+set unit_pitch_x 17.5
 set unit_pitch_y 9.5
-set lane_pitch 0.43
+set lane_pitch 0.43       ;# least, where a column is full
+set lane_pitch_most 1.0
 set lane_first 4.75       ;# first lane left of a unit centre, clear of its plate and MIM
 
 # NETLIST
@@ -325,6 +330,8 @@ for {set c 0} {$c < $array_columns} {incr c} {
     dict set lanes $c [concat $tops $bottoms]
 }
 set sensitive $top_nets
+# the C1 bottom plates are the summing nodes of the main sets
+foreach name {XC1P1 XC1N1} { lappend sensitive [lindex [dict get $cap_nets $name] 1] }
 
 proc half_nets {channel half} {
     global taps
@@ -409,20 +416,41 @@ dict for {c names} $lanes {
 # VERTICAL PLACEMENT
 # Plate tracks on the array channels, and tracks of top plates, C1 and the amplifier inputs
 # anywhere, lie between vss shield tracks. A clock beside one half's summing node alone would
-# put its edge on C1 as an offset of tens of millivolts.
+# put its edge on C1 as an offset of tens of millivolts. The shields keep a wider gap from the
+# track, which takes about 20 fF of wiring to vss off each top plate.
+# The nets with the most stubs lie nearest the row that they come from. The drain and source
+# stubs of a wide device alternate at finger pitch, and their coupling grows with their length.
+proc stub_order {channel half} {
+    global taps array_item
+    if {![dict exists $taps $channel,$half]} { return {} }
+    set counts [dict create]
+    foreach net [half_nets $channel $half] { dict set counts $net 0 }
+    foreach entry [dict get $taps $channel,$half] {
+        if {[lindex $entry 1] ne "lane"} { dict incr counts [lindex $entry 0] }
+    }
+    set order {}
+    dict for {net count} $counts { lappend order [list $net $count] }
+    set order [lsort -integer -decreasing -index 1 $order]
+    if {$half eq "upper" || ($half eq "both" && $channel != $array_item)} { set order [lreverse $order] }
+    return [lmap entry $order { lindex $entry 0 }]
+}
+
 proc place_tracks {channel half} {
-    global track_y shield_y level sensitive track_pitch array_nets through
+    global track_y shield_y level sensitive track_pitch shield_gap array_nets through
     set shielded 0
-    foreach net [half_nets $channel $half] {
+    foreach net [stub_order $channel $half] {
         set guarded [expr {$net in $sensitive || ($half eq "both" && $net in $array_nets && $net ni $through)}]
         if {$guarded && !$shielded} {
             dict lappend shield_y $channel $level
-            set level [expr {$level + $track_pitch}]
+            set level [expr {$level + $shield_gap}]
+        } elseif {$guarded} {
+            set level [expr {$level + $shield_gap - $track_pitch}]
         }
         dict set track_y $channel,$half,$net $level
         set level [expr {$level + $track_pitch}]
         set shielded 0
         if {$guarded} {
+            set level [expr {$level + $shield_gap - $track_pitch}]
             dict lappend shield_y $channel $level
             set level [expr {$level + $track_pitch}]
             set shielded 1
@@ -519,13 +547,16 @@ set shield_x {}
 set rail_y [lindex [dict get $shield_y $array_item] end]
 for {set c 0} {$c < $array_columns} {incr c} {
     set unit_x [expr {$array_left + ($c + 1) * $unit_pitch_x - 4.125}]
+    # lanes spread over the room beside the plates, on a 10 nm grid
+    set steps [expr {2 * [llength [dict get $lanes $c]]}]
+    set pitch [expr {min($lane_pitch_most, floor(100.0 * ($unit_pitch_x - 5.0 - $lane_first) / $steps) / 100.0)}]
     set k 0
     foreach net [concat vss [dict get $lanes $c]] {
         if {$net ne "vss"} {
-            dict set lane_x $c,$net [expr {$unit_x - $lane_first - $k * $lane_pitch}]
+            dict set lane_x $c,$net [expr {$unit_x - $lane_first - $k * $pitch}]
             incr k
         }
-        set x [expr {$unit_x - $lane_first - $k * $lane_pitch}]
+        set x [expr {$unit_x - $lane_first - $k * $pitch}]
         if {$net eq "vss"} { dict set lane_x $c,vss $x }
         lappend shield_x $x
         vwire metal4 $x $rail_y [expr {$array_top - 0.5}]
@@ -533,7 +564,7 @@ for {set c 0} {$c < $array_columns} {incr c} {
         incr k
     }
     incr k -1
-    if {$lane_first + $k * $lane_pitch > $unit_pitch_x - 5.0} {
+    if {$pitch < $lane_pitch} {
         puts stderr "error: column $c needs $k lanes, more than fit beside its plates"
         exit 1
     }
@@ -730,11 +761,15 @@ dict for {net channels} $channels_of {
     }
 }
 if {"vss" ni $trunk_nets} { lappend trunk_nets vss }
-set trunk_x [dict create]
-set x [expr {$right_edge + 1.0}]
+# The vss trunk stands right of the block, where the shield tracks end. Every other trunk
+# stands left of the block, next to the left-aligned rows, so that the tracks of the phase lines
+# stay short.
+set trunk_x [dict create vss [expr {$right_edge + 1.0}]]
+set x -0.5
 foreach net $trunk_nets {
+    if {$net eq "vss"} continue
     dict set trunk_x $net $x
-    set x [expr {$x + $trunk_pitch}]
+    set x [expr {$x - $trunk_pitch}]
 }
 
 set trunk_span [dict create]
@@ -743,8 +778,9 @@ dict for {key span} $spans {
     set ty [dict get $track_y $channel,$half,$net]
     lassign $span low high
     if {[dict exists $trunk_x $net]} {
-        set high [dict get $trunk_x $net]
-        cut via3 $high $ty
+        set tx [dict get $trunk_x $net]
+        if {$tx < $low} { set low $tx } else { set high $tx }
+        cut via3 $tx $ty
         if {[dict exists $trunk_span $net]} {
             lassign [dict get $trunk_span $net] a b
             dict set trunk_span $net [list [expr {min($a,$ty)}] [expr {max($b,$ty)}]]

@@ -22,8 +22,10 @@ vinn_source vinn_source 0 sin(0.55 {-amplitude/2} {fin} 0 0 20)
 * POWER-UP
 * pd is held through the operating point and released at 5 ns, because the
 * operating point with the switched-capacitor stages running does not converge.
-* The first 12 cycles let the bias settle, and the post script takes the last
-* 32 samples.
+* The first 10 samples are left for the bias to settle, and the post script
+* takes the last 32. In the CI run of commit e2812a6 the codes of the samples
+* from 225 ns on were as close to the ideal quantizer as the 32 taken then, at
+* every corner.
 vpd_source pd_source 0 pwl(0 {vdd} 5n {vdd} 5.1n 0)
 
 .control
@@ -32,7 +34,7 @@ vpd_source pd_source 0 pwl(0 {vdd} 5n {vdd} 5.1n 0)
 set xtrtol=7
 save v(vinp) v(vinn) v(clk) v(xadc.xstage1.early_a_buf) v(xadc.xstage1.early_b_buf) v(xadc.xstage1.bots_a_p) v(xadc.xstage1.bots_a_n) v(xadc.xstage1.bots_b_p) v(xadc.xstage1.bots_b_n) v(xadc.xstage1.top_a_p) v(xadc.xstage1.top_a_n) v(xadc.xstage1.top_b_p) v(xadc.xstage1.top_b_n) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) i(vdda) i(vddd)
 save v(xadc.s1p) v(xadc.s1n) v(xadc.s2p) v(xadc.s2n) v(xadc.s3p) v(xadc.s3n) v(xadc.s4p) v(xadc.s4n) v(xadc.s5p) v(xadc.s5n) v(xadc.s6p) v(xadc.s6n)
-tran 1n 1275n
+tran 1n 1200n
 let vin = v(vinp) - v(vinn)
 let top_a = v(xadc.xstage1.early_a_buf)
 let top_b = v(xadc.xstage1.early_b_buf)

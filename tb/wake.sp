@@ -2,8 +2,8 @@ foupipe wake-up after power-down
 
 .param tperiod=25n
 .param level=0.44
-.param asleep=560n
-.param release=656n
+.param asleep=360n
+.param release=456n
 
 .include converter.sp
 
@@ -17,15 +17,15 @@ foupipe wake-up after power-down
 * INPUT AND POWER-DOWN
 * A DC input near the -1 dBFS peak. Power-down is held through the operating
 * point, which does not converge with the stages running, and released at 5 ns.
-* The last four codes before it is asserted again at 560 ns give the
-* steady-state reference. They are read from 462 ns on, where the sine bench is
-* steady from 290 ns at tt and the slowest wake measured so far is 406 ns at
-* ss_cold. The bias outputs reach their power-down levels within 30 ns at tt and
+* It is asserted again at 360 ns, once the first codes are out at every corner.
+* The bias outputs reach their power-down levels within 30 ns at tt and
 * ss_cold, so 96 ns of power-down is enough, and the current is averaged over
-* its second half. It is released in the middle of phase 2 at 656 ns, away from
-* any clk edge, and the record runs 1214 ns beyond that, so that a wake time of
-* 1 us still has its 8 settled codes. One transient holds both parts, because a
-* reset of the d_cosim instance between two transients hung ngspice.
+* its second half. It is released in the middle of phase 2 at 456 ns, away from
+* any clk edge. The steady state is read from the last codes of the record,
+* 804 ns after the release, so a wake time of up to about 600 ns is measured
+* with 8 settled codes behind it and a slower one fails. One transient holds
+* both parts, because a reset of the d_cosim instance between two transients
+* hung ngspice.
 vinp_source vinp_source 0 {0.55+level/2}
 vinn_source vinn_source 0 {0.55-level/2}
 vpd_source pd_source 0 pwl(0 {vdd} 5n {vdd} 5.1n 0 {asleep} 0 {asleep+100p} {vdd} {release} {vdd} {release+100p} 0)
@@ -35,7 +35,7 @@ vpd_source pd_source 0 pwl(0 {vdd} 5n {vdd} 5.1n 0 {asleep} 0 {asleep+100p} {vdd
 * count. The logic samples only on clk edges, so the default is kept.
 set xtrtol=7
 save v(clk) v(pd) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) i(vdda)
-tran 1n 1870n
+tran 1n 1260n
 let clock = v(clk)
 let powerdown = v(pd)
 let code = 128*v(code7) + 64*v(code6) + 32*v(code5) + 16*v(code4) + 8*v(code3) + 4*v(code2) + 2*v(code1) + v(code0)

@@ -7,20 +7,20 @@ from wave import MeasureError, read_table
 
 PERIOD = 25e-9
 VDD = 1.2
-ASLEEP = 560e-9
-RELEASE = 656e-9
-END = RELEASE + 1214e-9
+ASLEEP = 360e-9
+RELEASE = 456e-9
+END = RELEASE + 804e-9
 
 
 def record(tail, stop=END, reference=240, current=-8e-6, before=lambda t: 0):
-    """Steady codes before power-down, then codes that reach `reference` after the release along tail(t) in LSB."""
+    """Codes along before(t) until power-down, then codes that reach `reference` after the release along tail(t) in LSB."""
     time = np.arange(0, stop, 100e-12)
     clock = square(time, PERIOD, 12.5e-9, VDD)
     powerdown = np.where((time < 5e-9) | ((time >= ASLEEP) & (time < RELEASE)), VDD, 0.0)
     code = np.zeros_like(time)
     for edge in 12.5e-9 + PERIOD * np.arange(int(stop / PERIOD) + 1):
         after = time >= edge + 1e-9
-        if 300e-9 < edge < ASLEEP:
+        if 200e-9 < edge < ASLEEP:
             code[after] = reference + np.round(before(edge))
         elif edge > RELEASE:
             code[after] = reference + np.round(tail(edge - RELEASE))
@@ -31,35 +31,42 @@ def record(tail, stop=END, reference=240, current=-8e-6, before=lambda t: 0):
 
 
 def test_slow_tail_counts_until_it_settles():
-    # 20 LSB decaying with 380 ns is within 1 LSB after 380 ns * ln(20 / 1.5), at the 1007 ns edge.
-    reference, result, _ = wake.measure(record(lambda t: 20 * np.exp(-t / 380e-9)), VDD)
+    # 20 LSB decaying with 150 ns rounds to 1 LSB after 150 ns * ln(20 / 1.5) = 389 ns, so the
+    # first good code is read at the edge 406.5 ns after the release.
+    reference, result, _ = wake.measure(record(lambda t: 20 * np.exp(-t / 150e-9)), VDD)
     assert reference == 240
-    assert result == pytest.approx(1006.5, abs=1)
+    assert result == pytest.approx(406.5, abs=1)
 
 
-def test_tail_too_slow_for_the_record_fails():
-    _, result, _ = wake.measure(record(lambda t: 20 * np.exp(-t / 400e-9)), VDD)
-    assert result > 1000
+def test_tail_still_moving_at_the_end_fails():
+    with pytest.raises(MeasureError, match="no steady code"):
+        wake.measure(record(lambda t: 40 * np.exp(-t / 400e-9)), VDD)
 
 
-def test_fast_wake_reads_its_time():
+def test_fast_wake_reads_its_time_from_the_release():
     _, result, _ = wake.measure(record(lambda t: 0 if t > 300e-9 else 50), VDD)
     assert 300 < result < 330
 
 
-def test_tail_still_off_at_the_end_scores_the_full_window():
-    _, result, _ = wake.measure(record(lambda t: 5), VDD)
-    assert result == pytest.approx(1214, abs=1)
+def test_steady_state_is_read_at_the_end_of_the_record():
+    reference, result, _ = wake.measure(record(lambda t: 5 if t > 100e-9 else -30), VDD)
+    assert reference == 245
+    assert 100 < result < 130
+
+
+def test_code_below_the_steady_state_counts_too():
+    _, result, _ = wake.measure(record(lambda t: 0 if t > 200e-9 else -2), VDD)
+    assert 200 < result < 230
 
 
 def test_truncated_record_fails():
     with pytest.raises(MeasureError, match="record ends"):
-        wake.measure(record(lambda t: 0, stop=1600e-9), VDD)
+        wake.measure(record(lambda t: 0, stop=RELEASE + 600e-9), VDD)
 
 
 def test_record_a_cycle_short_of_the_window_fails():
     with pytest.raises(MeasureError, match="record ends"):
-        wake.measure(record(lambda t: 0, stop=RELEASE + 1190e-9), VDD)
+        wake.measure(record(lambda t: 0, stop=RELEASE + 780e-9), VDD)
 
 
 def test_power_down_current_is_a_magnitude():
@@ -69,9 +76,15 @@ def test_power_down_current_is_a_magnitude():
     assert current == pytest.approx(8, rel=1e-6)
 
 
-def test_reference_needs_a_steady_code():
+def test_alternating_end_has_no_steady_code():
     with pytest.raises(MeasureError, match="no steady code"):
-        wake.measure(record(lambda t: 0, before=lambda t: 3 * (int(t / PERIOD) % 2)), VDD)
+        wake.measure(record(lambda t: 3 * (int(t / PERIOD) % 2)), VDD)
+
+
+def test_codes_before_power_down_do_not_set_the_steady_state():
+    reference, result, _ = wake.measure(record(lambda t: 0, before=lambda t: 3 * (int(t / PERIOD) % 2)), VDD)
+    assert reference == 240
+    assert result < 10
 
 
 def test_power_down_must_be_asserted_once():

@@ -6,9 +6,9 @@ import numpy as np
 import conversion
 from wave import MeasureError, crossings, emit, main, read_table, sample
 
-SETTLED_CODES = 8        # last codes that must match the reference
-REFERENCE_CODES = 4      # last codes before power-down is asserted
-LEAST_WINDOW = 1.2e-6    # record after the release
+SETTLED_CODES = 8        # last codes of the record, which must hold one steady code
+REFERENCE_CODES = 4      # last codes, whose median is the steady state
+LEAST_WINDOW = 800e-9    # record after the release
 
 
 def edge_codes(table, vdd):
@@ -18,10 +18,11 @@ def edge_codes(table, vdd):
 
 
 def measure(table, vdd):
-    """(reference code, wake time in ns, power-down current in uA) of one record.
+    """(steady-state code, wake time in ns, power-down current in uA) of one record.
 
     The record powers up, converts until power-down is asserted once, and
-    wakes when it is released again.
+    wakes when it is released again. The steady state is read at the end of
+    the record, so a converter that has not settled by then fails.
     """
     rises = crossings(table["time"], table["powerdown"], vdd / 2, rising=True)
     falls = crossings(table["time"], table["powerdown"], vdd / 2, rising=False)
@@ -33,23 +34,18 @@ def measure(table, vdd):
         raise MeasureError(f"the record ends {window * 1e9:.0f} ns after the release, {LEAST_WINDOW * 1e9:.0f} ns are needed")
 
     edges, codes = edge_codes(table, vdd)
-    before = codes[(edges > falls[0]) & (edges + conversion.CODE_SETTLE < asleep)]
-    if before.size < REFERENCE_CODES:
-        raise MeasureError("too few codes before power-down for a reference")
-    last = before[-REFERENCE_CODES:]
-    if last.max() - last.min() > 1:
-        raise MeasureError(f"the codes before power-down hold no steady code: {list(last)}")
-    reference = float(np.median(last))
-
     after = edges > release
     edges, codes = edges[after], codes[after]
-    good = np.abs(codes - reference) <= 1
-    if good.size < SETTLED_CODES or not good[-SETTLED_CODES:].all():
-        wake = window
-    else:
-        bad = np.flatnonzero(~good)
-        first_good = bad[-1] + 1 if bad.size else 0
-        wake = edges[first_good] - release
+    if codes.size < SETTLED_CODES:
+        raise MeasureError(f"only {codes.size} codes after the release")
+    last = codes[-SETTLED_CODES:]
+    if last.max() - last.min() > 1:
+        raise MeasureError(f"the record ends with no steady code: {list(last)}")
+    reference = float(np.median(codes[-REFERENCE_CODES:]))
+
+    bad = np.flatnonzero(np.abs(codes - reference) > 1)
+    first_good = bad[-1] + 1 if bad.size else 0
+    wake = edges[first_good] - release
 
     held = (table["time"] > (asleep + release) / 2) & (table["time"] < release - 5e-9)
     if held.sum() < 10:

@@ -192,7 +192,11 @@ where each case stands on this netlist.
        second booster of 14 transistors with a 96 fF capacitor gives 0.91 V
        of drive at ss_cold. In a copy of ``mdac_cds`` it raised the
        stage-1 gain error at ss_cold to 6.0%, because each booster draws
-       55 fC from ``vx`` when it turns on, see
+       55 fC from ``vx`` when it turns on. A third booster of 12
+       transistors, stacked on a gate level of its own (``vxb``) for the
+       switches at ``vx``, gives the loops 68.2 to 80.5 deg at the four
+       corners, but raises ``mdac1_gain`` at ss_cold to 2.54%, for a cause
+       not yet found, so it is not in the netlist, see
        ``doc/failures/boosted_switch_trial.md``.
      - ``loop`` at every corner; ``amplifier_phase_margin`` stands in
        ``signoff/pending``.
@@ -372,11 +376,11 @@ and the plan, and who worked each case with numbers.
 Drawn stage-1 MDAC
 ------------------
 
-``mdac_cds`` is drawn by ``layout/mdac_cds.tcl`` and passes DRC and LVS in
-``signoff/mdac_cds.toml``. Its extraction misses the residue row of that
-configuration at ss_cold, so every figure in the tables above, and every row
-of ``signoff/foupipe.toml``, still comes from schematics with estimated wire
-loads.
+``mdac_cds`` is drawn by ``layout/mdac_cds.tcl`` and passes DRC, LVS and its
+residue row at every corner in ``signoff/mdac_cds.toml``. Its extraction gives
+the stage-1 offset a systematic part that the schematic lacks, so every figure
+in the tables above, and every row of ``signoff/foupipe.toml``, still comes
+from schematics with estimated wire loads.
 
 .. list-table::
    :header-rows: 1
@@ -388,19 +392,31 @@ loads.
      - Fix, or reason for none
      - Covered by
    * - L1
-     - The extracted core gives 43.5 mV of main-residue error at ss_cold
-       against 3.85 mV on the schematic. The layout puts 60 to 250 fF of
-       wiring on the loop nodes, ten times the estimated wire loads, and the
-       coupling between nets, not the load to ground, makes the error.
+     - The extracted core of the second layout gave 43.5 mV of main-residue
+       error at ss_cold against 3.85 mV on the schematic. 170 to 342 fF of
+       wiring on the phase lines and the DAC gating delayed the code-0 and
+       loop switches by up to 3.6 ns, and the loop-node wiring lowered the
+       feedback factor at the same time.
      - serious
-     - Not fixed. A tighter floorplan with mirrored halves and shielded
-       output lanes is the next step, see
-       ``doc/failures/mdac_cds_extracted_ss_cold.md``.
-     - Row ``main_residue_error`` of ``signoff/mdac_cds.toml``, in
-       ``signoff/pending``.
+     - Fixed in the third layout: the gating sits beside the reference
+       switches, trunks stand left of the rows and the C1 tracks are
+       shielded. The row gives 4.55, 4.99 and 4.66 mV at tt, ss_cold and
+       ff_hot, see ``doc/failures/mdac_cds_extracted_ss_cold.md``.
+     - Row ``main_residue_error`` of ``signoff/mdac_cds.toml``.
    * - L2
      - A Cf unit wired into Cs in the layout script.
      - serious
      - Planted as a patch on a copy of the script.
      - LVS in ``signoff/mdac_cds.toml`` refuses it (fault
        ``cf_unit_into_cs``).
+   * - L3
+     - Without mismatch, ``mdac1_offset`` on the extracted third layout gives
+       3.28 mV at tt (set A) against 0.0008 mV on the schematic, past the
+       3 mV that the mismatch run allows. The p and n halves are not mirror
+       images, so twin nodes see couplings that differ by up to 1.7 fF.
+     - serious
+     - Not fixed. ``signoff/foupipe.toml`` keeps the schematic until the
+       halves are drawn as mirror images, see
+       ``doc/failures/mdac_cds_extracted_offset.md``.
+     - ``mdac_cds_layout`` in ``signoff/pending``; the scratch run with a
+       layout key recorded in that note.

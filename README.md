@@ -83,11 +83,11 @@ make test            # unit tests, then signoff run on every configuration in si
 
 ## Layout
 
-`make layout` draws the stage-1 MDAC, `mdac_cds`, with Magic from the kit's device generators (`layout/mdac_cds.tcl`, output in `build/layout/`). Its twelve set capacitors and C1 are 28 units of 75 fF in one common-centroid array inside a ring of dummy units. `signoff run signoff/mdac_cds.toml` checks it with KLayout DRC, netgen LVS and capacitance extraction, and runs one residue row on the extracted core at tt, ss_cold and ff_hot. The core measures 69,873 um2.
+`make layout` draws the stage-1 MDAC, `mdac_cds`, with Magic from the kit's device generators (`layout/mdac_cds.tcl`, output in `build/layout/`). Its twelve set capacitors and C1 are 28 units of 75 fF in one common-centroid array inside a ring of dummy units. `signoff run signoff/mdac_cds.toml` checks it with KLayout DRC, netgen LVS and capacitance extraction, and runs one residue row on the extracted core at tt, ss_cold and ff_hot, where it gives 4.55, 4.99 and 4.66 mV against 8 mV. The core measures 76,827 um2.
 
 ![Layout of mdac_cds](doc/mdac_cds_layout.png)
 
-The extracted core misses its residue row at ss_cold, so `signoff/foupipe.toml` still simulates the schematic of `mdac_cds` with its estimated wire loads, and every figure in the results above comes from schematics (see `doc/failures/mdac_cds_extracted_ss_cold.md`).
+Without mismatch the extracted core gives the stage-1 residue an offset of 3.28 mV at tt, because its p and n halves are not yet mirror images, so `signoff/foupipe.toml` still simulates the schematic of `mdac_cds` with its estimated wire loads, and every figure in the results above comes from schematics (see `doc/failures/mdac_cds_extracted_offset.md`).
 
 The project needs ngspice 45 with XSPICE and d_cosim, Icarus Verilog, Python 3 with NumPy (pytest and matplotlib are installed by `.ci/run` and `make sine`), the IHP SG13G2 PDK under `$PDK_ROOT`, and `signoff`, the sign-off tool of this design flow (`signoff help`). `signoff run signoff/foupipe.toml` judges every row of the specification. Only a run that ends with SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed, with its reason, in `signoff/pending`.
 

@@ -151,3 +151,27 @@ The `.ci/run` on a clean clone of commit e2812a6, with an empty HOME and nothing
 | mdac_cds_residue (extracted) | 20 min for three corners | 3 corners | about 3 min | about 10 min |
 
 That is about 560 run-minutes, against about 600 in the CI run of commit c1aacda, while this landing added the comparator threshold row, its fault and the analog configuration. Under eight parallel runs the wake bench gained nothing from KLU and its shorter record: it took 46 min at tt against 38.9 min with six to nine runs beside it. It starts about 25 minutes in, after the mdac1_gain runs, and its ss_cold run ends the sign-off, so the wall time stayed at 83 minutes. The 65-minute aim is missed again. The next candidates are the wake bench's 560 ns of reference converting, which a shorter start from preset bias lines as in mdac1_offset could halve, and the order in which the runs start.
+
+## Steady state read at the end of the wake record
+
+The wake bench now reads the steady state from the last four codes of its record, which must hold one code within 1 LSB over the last eight, instead of from the codes before power-down. Power-down is asserted at 360 ns, once the first codes are out, and released at 456 ns, at the same place in the clk cycle as before. The record ends 804 ns after the release, so a wake time of up to about 600 ns is measured with eight settled codes behind it, and a slower wake fails the post script instead of being scored. The record is 1,260 ns long instead of 1,870 ns.
+
+The sine record ends at 1,200 ns instead of 1,275 ns, so the 32 samples that the post script takes start three samples earlier. In the CI run of commit e2812a6 the samples from 225 ns on were as close to the ideal quantizer as the 32 taken then, at every corner.
+
+Each run below is one `signoff sim` of commit b2cd85c's benches on its schematics, one ngspice thread, while five to seven other runs shared the 8 cores. The times are the elapsed times from /usr/bin/time.
+
+| bench | corner | figure | before (CI run of e2812a6) | after | run time before | run time after |
+|---|---|---|---|---|---|---|
+| wake | tt | wake_ns | 381.5 | 381.5 | 46.3 min | 27.0 min |
+| wake | ss_cold | wake_ns | 406.5 | 431.5 | 51.1 min | 29.0 min |
+| wake | tt | pd_current_ua | 1.04 | 1.03 | | |
+| wake | ss_hot | wake_ns | 381.5 | 381.5 | 44.9 min | 21.5 min |
+| wake | ff_hot | wake_ns | 256.5 | 256.5 | 41.8 min | 19.8 min |
+| wake | ff_hot | pd_current_ua | 9.44 | 9.40 | | |
+| sine | ss_cold | code_error_lsb | 2 | 2 | 36.8 min | 24.5 min |
+| sine | ss_cold | fit_gain | 0.99587 | 0.99587 | | |
+| sine | ss_cold | power_mw | 4.02 | 4.05 | | |
+
+At ss_cold the steady state at the end of the record is code 240, where the codes before power-down gave 241, so the code 242 read 407 ns after the release now counts as unsettled and the wake time is one cycle longer.
+
+The `make test` target now runs `signoff/mdac_cds.toml` beside `signoff/foupipe.toml` instead of after it, and prints its log when the longer one ends.

@@ -31,4 +31,4 @@ The extracted run took 1.7 times the CPU time of the schematic. The extraction h
 
 ## Fix
 
-Not fixed. `signoff/foupipe.toml` keeps the schematic of `mdac_cds`, so that residue_offset, which is met on the schematic, is not lost. The next layout attempt draws the halves as mirror images about the centre line of the array, with the phase and gating lines crossing both halves alike, and must bring the offset without mismatch well under 1 mV before the key is set. The CPU cost of the extracted core has to be brought into the ledger at the same time, because every bench with stage 1 or 2 would run on it.
+Not fixed. `signoff/foupipe.toml` keeps the schematic of `mdac_cds`, so that residue_offset, which is met on the schematic, is not lost. The next layout attempt draws the halves as mirror images about the centre line of the array, with the phase and gating lines crossing both halves alike, and must bring the offset without mismatch well under 1 mV before the key is set. The CPU cost of the extracted core has to be brought into the ledger at the same time, because every bench with stage 1 or 2 would run on it. The replicas of the `loop` bench carry the same estimated wire loads as the schematic (3 to 5 fF on the loop nodes and 10 fF on the outputs, against 44 to 77 fF and 172 to 179 fF in the extraction), so they must take the extracted loads when the key is set.

@@ -415,8 +415,10 @@ from schematics with estimated wire loads.
        3 mV that the mismatch run allows. The p and n halves are not mirror
        images, so twin nodes see couplings that differ by up to 1.7 fF.
      - serious
-     - Not fixed. ``signoff/foupipe.toml`` keeps the schematic until the
-       halves are drawn as mirror images, see
+     - Not fixed. Averaging each coupling with its twin's takes the offset
+       to 0.001 mV. A mirrored layout gives 0.43 mV but misses the residue
+       row through its longer amplify lines, so ``signoff/foupipe.toml``
+       keeps the schematic, see
        ``doc/failures/mdac_cds_extracted_offset.md``.
      - ``mdac_cds_layout`` in ``signoff/pending``; the scratch run with a
        layout key recorded in that note.

@@ -33,7 +33,7 @@ The technique follows J. Li and U.-K. Moon, "A 1.8-V 67-mW 10-bit 100-MS/s Pipel
 
 ## Results
 
-All figures come from one `.ci/run` on a clean clone of commit e2812a6 (21 December 2026), which ran `signoff run` on `signoff/foupipe.toml` and `signoff/mdac_cds.toml` (SIGNOFF OPEN on both). The rows of `signoff/foupipe.toml` ran on schematics with estimated wire loads. The stage-1 MDAC is drawn, but only its own residue row in `signoff/mdac_cds.toml` comes from its extracted layout (see Layout below).
+All figures come from one `.ci/run` on a clean clone of commit 59b857b (21 December 2026), which ran `signoff run` on `signoff/foupipe.toml` (SIGNOFF OPEN) and `signoff/mdac_cds.toml` (SIGNOFF PASS). The rows of `signoff/foupipe.toml` ran on schematics with estimated wire loads. The stage-1 MDAC is drawn, but only its own residue row in `signoff/mdac_cds.toml` comes from its extracted layout (see Layout below).
 
 | figure | limit | result | corner | status |
 |---|---|---|---|---|
@@ -43,14 +43,14 @@ All figures come from one `.ci/run` on a clean clone of commit e2812a6 (21 Decem
 | comparator threshold error without mismatch (project row) | at most 10 mV | 0.75 mV | ss_hot | met |
 | sine code error after gain and offset fit | at most 2 LSB | 1 LSB | tt | met |
 | sine code error at every corner | at most 3 LSB | 2 LSB (1 tt, 1 ss_hot, 1 ff_hot) | ss_cold | met |
-| stage outputs in the sine (project rows) | 0.27 to 0.83 V | 0.331 to 0.797 V | ss_cold, ff_hot | met |
-| power at 40 MS/s | at most 6 mW | 4.44 mW | tt | met |
-| wake time after power-down release | at most 1 us | 406 ns (381 tt, 381 ss_hot, 256 ff_hot) | ss_cold | met |
-| analog power-down current | at most 20 uA | 9.44 uA | ff_hot | met |
+| stage outputs in the sine (project rows) | 0.27 to 0.83 V | 0.330 to 0.797 V | ss_cold, ff_hot | met |
+| power at 40 MS/s | at most 6 mW | 4.46 mW | tt | met |
+| wake time after power-down release | at most 1 us | 431 ns (381 tt, 381 ss_hot, 256 ff_hot) | ss_cold | met |
+| analog power-down current | at most 20 uA | 9.40 uA | ff_hot | met |
 | amplifier gain over 0.27 to 0.83 V (project row) | at least 40 dB | 36.2 dB (39.8 tt, 43.5 ss_cold, 37.3 ss_hot) | ff_hot | missed, pending |
 | amplifier phase margin, least of all loops | at least 60 deg | 23.2 deg (71.4 tt, 59.1 ss_hot, 81.0 ff_hot) | ss_cold | missed, pending |
 | bias start-up after release and supply ramp | at most 500 ns | 315 ns | ss_cold | met |
-| stage-1 main residue error, extracted layout (`mdac_cds` row) | at most 8 mV | 43.5 mV (4.55 tt, 2.35 ff_hot) | ss_cold | missed, pending |
+| stage-1 main residue error, extracted layout (`mdac_cds` row) | at most 8 mV | 4.99 mV (4.55 tt, 4.66 ff_hot) | ss_cold | met |
 | model rows, logic bench, flow | | not built | | pending |
 
 The planted comparator fault (threshold capacitor ratio halved) and the planted layout fault (a Cf unit wired into Cs) were both caught in that run.
@@ -83,7 +83,7 @@ make test            # unit tests, then signoff run on every configuration in si
 
 ## Layout
 
-`make layout` draws the stage-1 MDAC, `mdac_cds`, with Magic from the kit's device generators (`layout/mdac_cds.tcl`, output in `build/layout/`). Its twelve set capacitors and C1 are 28 units of 75 fF in one common-centroid array inside a ring of dummy units. `signoff run signoff/mdac_cds.toml` checks it with KLayout DRC, netgen LVS and capacitance extraction, and runs one residue row on the extracted core at tt, ss_cold and ff_hot, where it gives 4.55, 4.99 and 4.66 mV against 8 mV. The core measures 76,827 um2.
+`make layout` draws the stage-1 MDAC, `mdac_cds`, with Magic from the kit's device generators (`layout/mdac_cds.tcl`, output in `build/layout/`). Its twelve set capacitors and C1 are 28 units of 75 fF in one common-centroid array inside a ring of dummy units. `signoff run signoff/mdac_cds.toml` checks it with KLayout DRC, netgen LVS and capacitance extraction, and runs one residue row on the extracted core at tt, ss_cold and ff_hot, where it gave 4.55, 4.99 and 4.66 mV against 8 mV in the CI run above. The core measures 76,827 um2.
 
 ![Layout of mdac_cds](doc/mdac_cds_layout.png)
 

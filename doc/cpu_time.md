@@ -175,3 +175,20 @@ Each run below is one `signoff sim` of commit b2cd85c's benches on its schematic
 At ss_cold the steady state at the end of the record is code 240, where the codes before power-down gave 241, so the code 242 read 407 ns after the release now counts as unsettled and the wake time is one cycle longer.
 
 The `make test` target now runs `signoff/mdac_cds.toml` beside `signoff/foupipe.toml` instead of after it, and prints its log when the longer one ends.
+
+## CI run of commit 59b857b
+
+The `.ci/run` on a clean clone of commit 59b857b, with an empty HOME and nothing else running on the 8 cores, took 3,741 s (62.4 minutes). The sign-off of `signoff/foupipe.toml` took 3,630 s for its rows and 66 s for the planted comparator fault. `signoff/mdac_cds.toml` ran beside it from the start and ended within its first 5 minutes (SIGNOFF PASS). The times below are the spans from each run's deck to its log, with eight runs sharing the cores, so each is close to one core's time under full load.
+
+| bench | plan's budget per run | runs | start | one run | all runs |
+|---|---|---|---|---|---|
+| mdac1_gain | 20 min | 4 corners | 0.8 min | 18.9 to 21.3 min | 80 min |
+| mdac1_offset | 1.5 min | 30 samples at tt | 0.8 min | 2.0 to 3.3 min | 75 min |
+| comp_offset | 1.1 min | 30 samples at tt and 4 corners | 18.4 min | 0.9 to 1.3 min | 37 min |
+| sine | 20 min | 4 corners | 23.7 min | 28.4 to 34.5 min (34.5 at ss_cold) | 124 min |
+| wake | 25 min | 4 corners | 24.1 min | 27.8 to 33.4 min (33.4 at ss_cold) | 122 min |
+| loop | 6 min | 4 corners | 52.5 min | 6.9 to 7.1 min | 28 min |
+| bias_start, amp_window | | 4 corners each | 54.5 min | under 0.4 min | 1.6 min |
+| mdac_cds_residue (extracted) | 20 min for three corners | 3 corners | about 1 min | about 4 min | about 12 min |
+
+That is about 480 run-minutes, against about 560 in the CI run of commit e2812a6. The wake runs took 28 to 33 minutes against 42 to 51 minutes, and the sine runs 28 to 35 minutes against 31 to 37 minutes. The sine and wake runs start together about 24 minutes in and end between 52 and 58 minutes, and the loop runs that follow them end the sign-off at about 61 minutes. The 65-minute aim is met on this machine. Every bench except mdac1_gain and loop is still over its line of the ledger, and on a machine with 2 cores the same 480 run-minutes would take about four hours, past the 120-minute limit.

@@ -273,8 +273,12 @@ where each case stands on this netlist.
        benches slower. KLU, a shorter wake record and a preset start of
        ``mdac1_offset`` (2.4 to 3.0 min a sample against 3.6 to 4.6) cut
        the run-minutes from about 600 to 560, but the CI run of commit
-       e2812a6 still took 83 minutes on 8 cores, with the wake run at
-       ss_cold last, so the 65-minute aim is missed, see
+       e2812a6 still took 83 minutes on 8 cores. The wake bench now reads
+       its steady state at the end of a 1,260 ns record, the sine record is
+       75 ns shorter and the analog configuration runs beside the
+       converter's, and the CI run of commit 59b857b took 62.4 minutes
+       (about 480 run-minutes), within the 65-minute aim on 8 cores. On 2
+       cores it would still take about four hours, see
        ``doc/cpu_time.md``.
      - ``doc/cpu_time.md``, with each landing.
    * - V14

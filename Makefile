@@ -4,7 +4,7 @@ LONGEST := signoff/foupipe.toml
 VVP := build/rtl/foupipe_cosim.vvp
 RTL := rtl/foupipe_align.sv tb/cosim/foupipe_cosim.sv
 
-.PHONY: all tools rtl sine bench ramp-peaks mdac1-predictive-cut stage-check crossings layout unit test clean
+.PHONY: all tools rtl sine bench flow ramp-peaks mdac1-predictive-cut wake-valid stage-check crossings layout unit test clean
 
 all: rtl
 
@@ -31,6 +31,10 @@ sine: tools rtl
 bench: rtl
 	signoff sim signoff/foupipe.toml $(BENCH) --corner $(CORNER) --out build/bench/$(BENCH)_$(CORNER)
 
+# The logic through the stock OpenROAD flow in build/flow, then its figures.
+flow:
+	python3 flow/run.py build/flow
+
 # RECORDED RUNS
 # The ramp bench stays out of signoff/, where every configuration runs in CI.
 ramp-peaks: CORNER = ss_cold
@@ -41,6 +45,11 @@ ramp-peaks: rtl
 mdac1-predictive-cut: CORNER = ss_hot
 mdac1-predictive-cut: rtl
 	signoff sim signoff/foupipe.toml mdac1_gain --corner $(CORNER) --at cut=2e-9 --out build/predictive_cut/sim -j 1
+
+# The wake bench with 200 ns of power-down, released at the same place in the clk cycle,
+# and its record run on to the same 804 ns after the release.
+wake-valid: rtl
+	signoff sim signoff/foupipe.toml wake --corner $(CORNER) --at asleep=356e-9 --at release=556e-9 --at stop=1360e-9 --out build/wake_valid/$(CORNER) -j 1
 
 # One plain stage loaded by the next, every decision after the opposite one, at any corner.
 stage-check:

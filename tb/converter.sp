@@ -31,7 +31,8 @@ xadc vinp vinn vrefp vrefn iref clk pd hi1 lo1 hi2 lo2 hi3 lo3 hi4 lo4 hi5 lo5 h
 .include ../ip/foupipe.sp
 
 * LOGIC INPUT PINS
-* Each decision drives one standard-cell input and its wire.
+* Each decision drives one standard-cell input and its wire, and pd gets the
+* same load.
 xpin1h hi1 0 cparasitic c=4f
 xpin1l lo1 0 cparasitic c=4f
 xpin2h hi2 0 cparasitic c=4f
@@ -47,16 +48,17 @@ xpin6l lo6 0 cparasitic c=4f
 xpinfh fhi 0 cparasitic c=4f
 xpinfm fmid 0 cparasitic c=4f
 xpinfl flo 0 cparasitic c=4f
+xpinpd pd 0 cparasitic c=4f
 
 * ALIGNMENT LOGIC
 * The RTL runs in Icarus through d_cosim. The first node of each vector is its
 * most significant bit.
-abridge_in [clk hi6 hi5 hi4 hi3 hi2 hi1 lo6 lo5 lo4 lo3 lo2 lo1 fhi fmid flo]
-+ [dclk dhi6 dhi5 dhi4 dhi3 dhi2 dhi1 dlo6 dlo5 dlo4 dlo3 dlo2 dlo1 dfhi dfmid dflo] logic_in
+abridge_in [clk pd hi6 hi5 hi4 hi3 hi2 hi1 lo6 lo5 lo4 lo3 lo2 lo1 fhi fmid flo]
++ [dclk dpd dhi6 dhi5 dhi4 dhi3 dhi2 dhi1 dlo6 dlo5 dlo4 dlo3 dlo2 dlo1 dfhi dfmid dflo] logic_in
 .model logic_in adc_bridge in_low={0.45*vdd} in_high={0.55*vdd} rise_delay=10p fall_delay=10p
-alogic [dclk dhi6 dhi5 dhi4 dhi3 dhi2 dhi1 dlo6 dlo5 dlo4 dlo3 dlo2 dlo1 dfhi dfmid dflo]
-+ [dcode7 dcode6 dcode5 dcode4 dcode3 dcode2 dcode1 dcode0] alignment
+alogic [dclk dpd dhi6 dhi5 dhi4 dhi3 dhi2 dhi1 dlo6 dlo5 dlo4 dlo3 dlo2 dlo1 dfhi dfmid dflo]
++ [dvalid dcode7 dcode6 dcode5 dcode4 dcode3 dcode2 dcode1 dcode0] alignment
 .model alignment d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/foupipe_cosim.vvp"]
-abridge_out [dcode7 dcode6 dcode5 dcode4 dcode3 dcode2 dcode1 dcode0]
-+ [code7 code6 code5 code4 code3 code2 code1 code0] logic_out
+abridge_out [dvalid dcode7 dcode6 dcode5 dcode4 dcode3 dcode2 dcode1 dcode0]
++ [valid code7 code6 code5 code4 code3 code2 code1 code0] logic_out
 .model logic_out dac_bridge out_low=0 out_high=1 out_undef=0.5 t_rise=100p t_fall=100p

@@ -4,6 +4,8 @@ foupipe wake-up after power-down
 .param level=0.44
 .param asleep=360n
 .param release=456n
+.param stop=1260n
+.csparam record={stop}
 
 .include converter.sp
 
@@ -34,15 +36,16 @@ vpd_source pd_source 0 pwl(0 {vdd} 5n {vdd} 5.1n 0 {asleep} 0 {asleep+100p} {vdd
 * ngspice cuts trtol to 1 when d_cosim is present, which triples the step
 * count. The logic samples only on clk edges, so the default is kept.
 set xtrtol=7
-save v(clk) v(pd) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) i(vdda)
-tran 1n 1260n
+save v(clk) v(pd) v(valid) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) i(vdda)
+tran 1n $&record
 let clock = v(clk)
 let powerdown = v(pd)
+let flag = v(valid)
 let code = 128*v(code7) + 64*v(code6) + 32*v(code5) + 16*v(code4) + 8*v(code3) + 4*v(code2) + 2*v(code1) + v(code0)
 let idda = i(vdda)
 set wr_singlescale
 set wr_vecnames
-wrdata wake.txt clock powerdown code idda
+wrdata wake.txt clock powerdown code idda flag
 rusage totalcputime
 .endc
 .end

@@ -1,4 +1,5 @@
 import os
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -6,6 +7,10 @@ import numpy as np
 import conversion
 import ramp_peaks
 from wave import MeasureError, crossings, emit, main, read_table, sample
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[2] / "model"))
+import characterise  # noqa: E402
+from measure import ModelError  # noqa: E402
 
 SAMPLES = 32
 COLUMNS = (["time", "vin", "top_a", "top_b", "plate_a", "plate_b", "clock"] + conversion.BIT_NAMES
@@ -67,7 +72,7 @@ def measure(table, vdd, period):
         raise MeasureError("the record does not cover the conversion window")
     current = np.trapezoid(table["idda"][window] + table["iddd"][window], time[window]) / (stop - start)
     return {"vin": vin, "codes": codes, "ideal": conversion.ideal_code(vin), "error": error, "gain": gain,
-            "offset": offset, "lag": lag, "delay": delay, "skew": skew, "power_mw": abs(current) * vdd * 1e3,
+            "offset": offset, "lag": lag, "delay": delay, "skew": skew, "owners": owners, "power_mw": abs(current) * vdd * 1e3,
             "peaks": ramp_peaks.stage_peaks(settled), "common_modes": ramp_peaks.stage_common_modes(settled)}
 
 
@@ -97,7 +102,26 @@ def run(arguments):
         emit(f"stage{stage}_cm_v", result["common_modes"][stage])
     emit("window_high_v", max(high for high, _ in peaks.values()))
     emit("window_low_v", min(low for _, low in peaks.values()))
+    return result
+
+
+# MODEL AGREEMENT
+# The model takes its parameters from block simulations at the corner of this run,
+# with its header and cells, and converts the same 32 inputs.
+def agreement(folder, result):
+    try:
+        share, model_codes = characterise.agreement(folder, result["vin"], result["codes"], int(result["owners"][0]))
+    except ModelError as error:
+        raise MeasureError(f"model agreement: {error}") from None
+    print("model codes: " + " ".join(map(str, model_codes)))
+    return share
+
+
+def run_with_agreement(arguments):
+    folder = Path(arguments[0] if arguments else os.environ.get("SIGNOFF_DIR", "."))
+    result = run(arguments)
+    emit("agree_pct", agreement(folder, result))
 
 
 if __name__ == "__main__":
-    main(run)
+    main(run_with_agreement)

@@ -17,6 +17,38 @@ def edge_codes(table, vdd):
     return edges, np.round(sample(table["time"], table["code"], edges + conversion.CODE_SETTLE)).astype(int)
 
 
+def edge_flags(table, edges):
+    """The data-valid flag read with each code, which must be 0 or 1.
+
+    The output bridge drives an unknown flag to half its swing.
+    """
+    levels = sample(table["time"], table["flag"], edges + conversion.CODE_SETTLE)
+    known = (np.abs(levels) < 0.05) | (np.abs(levels - 1) < 0.05)
+    if not known.all():
+        first = np.flatnonzero(~known)[0]
+        raise MeasureError(f"valid reads {levels[first]:.2f} at {edges[first] * 1e9:.1f} ns, neither 0 nor 1")
+    return levels > 0.5
+
+
+def valid_errors(table, vdd, reference):
+    """(codes flagged valid more than 1 LSB from the reference, ns from the last release to the first flagged code).
+
+    Every code of the record counts, before power-down too. A flag that never
+    rises after the release leaves nothing to judge, so it fails.
+    """
+    falls = crossings(table["time"], table["powerdown"], vdd / 2, rising=False)
+    if falls.size == 0:
+        raise MeasureError("power-down is never released")
+    release = falls[-1]
+    edges, codes = edge_codes(table, vdd)
+    flags = edge_flags(table, edges)
+    raised = np.flatnonzero(flags & (edges > release))
+    if raised.size == 0:
+        raise MeasureError("valid never rises after the release")
+    errors = int(np.sum(flags & (np.abs(codes - reference) > 1)))
+    return errors, (edges[raised[0]] - release) * 1e9
+
+
 def measure(table, vdd):
     """(steady-state code, wake time in ns, power-down current in uA) of one record.
 
@@ -57,10 +89,14 @@ def measure(table, vdd):
 def run(arguments):
     folder = Path(arguments[0] if arguments else os.environ.get("SIGNOFF_DIR", "."))
     vdd = conversion.supply()
-    reference, wake, current = measure(read_table(folder / "wake.txt", ["time", "clock", "powerdown", "code", "idda"]), vdd)
+    table = read_table(folder / "wake.txt", ["time", "clock", "powerdown", "code", "idda", "flag"])
+    reference, wake, current = measure(table, vdd)
     emit("reference_code", reference)
     emit("wake_ns", wake)
     emit("pd_current_ua", current)
+    errors, flagged = valid_errors(table, vdd, reference)
+    emit("valid_errors", errors)
+    emit("valid_ns", flagged)
 
 
 if __name__ == "__main__":

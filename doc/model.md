@@ -1,0 +1,113 @@
+# Real-number model
+
+`model/foupipe_model.sv` is a real-number model of the converter for Icarus. It takes the differential input as a `real`, gives the fifteen comparator decisions with the timing of the transistor converter, and gives its own corrected code. The logic bench drives `rtl/foupipe_align.sv` from it, and the `model` bench measures SNDR and DNL on it with parameters fitted to block simulations at the same corner.
+
+## Equations
+
+Each stage works on differential voltages. With the input `v` of a stage, its comparators give `hi = v > 125 mV x s + hi_offset` and `lo = v > -125 mV x s + lo_offset`, where `s` is the threshold scale, and the code `d = hi + lo - 1`. The ideal residue of the main set is
+
+    r = gain x v - dac x d + offset        (ideal: 2 v - 0.5 V x d)
+
+and the flash compares the stage-6 residue with 0 and +-250 mV x s.
+
+The amplifier gain over its output window is `A(vo) = A0 (1 + slope x + curve x^2)` with `x = vo - 0.55 V`. Each half is solved on its own, so the error of a half is `(vo - vref) / (beta A(vo))`:
+
+- Stages 3 to 6 take `vref` as the quiet output of the amplifier (its output with vx at the input).
+- In stages 1 and 2, the predictive residue `rp = 2 vp - 0.5 V x d` settles with that error, from the previous sample's output, with `tau_pred` over the time left after the decision. The main residue then takes the stored predictive output as `vref`, which gives both the static part, about `r / (beta_main beta_pred A^2)`, and the difference part `(Vo,main - Vo,pred) / (beta_main A)`.
+- The settling error of the predictive phase, `e = (rp - start) exp(-T_pred / tau_pred)`, is copied into the main residue with the factor `(2 + 3x) / (3 + x)`, where `x` is the amplifier input capacitance over C1.
+- The main phase settles from the common mode with `tau_main` over its own time.
+
+Stage 1 has two main sets that take turns, each with its own gain, DAC step and offset. A main set also keeps a trace of its own previous code: when the code of a set moves from -1 to 0 its residue moves by `change_low`, from 0 to +1 by `change_high`, and the opposite moves take the opposite sign. Stage 2 is the same cell with one main set and takes the set-A terms.
+
+The predictive input of stage 1 and the inputs of both sets are the same sample. Stage 2 decides on the predictive residue of stage 1 and converts its main residue, as the transistor stage does. Every stage adds Gaussian noise at its input from `$dist_normal` with a fixed seed.
+
+The sample is taken `sample_delay_ns` after the falling clk edge, plus `sample_skew_ns` for set B. A negative delay is allowed, because the tracking lag can put the effective instant ahead of the edge. The input is read twice, 0.2 ns apart, and `track_weak_ns x (1 - 4 v^2)` times its slope is taken off, which stands for the weak zone of the input switches at mid-scale.
+
+## Interface and timing
+
+| port | direction | description |
+|---|---|---|
+| clk | in | 40 MHz clock, stage 1 samples at the falling edge |
+| pd | in | power-down, high active; every decision output is 0 and the samples in flight are dropped |
+| vin | in | differential input in volts, `real` |
+| hi[5:0], lo[5:0] | out | +125 mV and -125 mV comparators, stage k in bit k-1 |
+| flash[2:0] | out | -250, 0 and +250 mV comparators |
+| sample_code[7:0] | out | the model's own corrected code of the sample whose flash just decided |
+| sample_ready | out | toggles once for each new sample_code |
+
+Stages 1, 4 and 6 decide `decision_ns` after the falling edge and hold through the next phase 1. Stages 2, 3 and 5 and the flash decide `decision_ns` after the rising edge. A sample's decisions reach `foupipe_align` so that its code appears on the sixth rising edge after the sample, and `model/foupipe_model_tb.sv` checks that code against `sample_code` for every sample.
+
+## Parameters
+
+Parameters are `key = value` lines (spaces around `=`, `#` starts a comment line) in a file named by `+params=FILE`. A missing file, a line of another form, an unknown key or a file without any parameter stops the model with `$fatal`. Without the plusarg every parameter is ideal and the model is an ideal 8-bit quantizer.
+
+| key | meaning | ideal |
+|---|---|---|
+| `amp_gain`, `amp_gain_slope`, `amp_gain_curve`, `amp_quiet` | amplifier gain over the window and its quiet output | 1e9, 0, 0, 0.55 V |
+| `cds_ratio` | amplifier input capacitance over C1 | 0.4 |
+| `threshold_scale` | comparator capacitor ratio against its nominal quarter | 1 |
+| `stageK_gain`, `stageK_dac`, `stageK_offset` | residue terms of stage K (set A in stage 1) | 2, 0.5 V, 0 |
+| `stage1_gain_b`, `stage1_dac_b`, `stage1_offset_b` | residue terms of main set B | 2, 0.5 V, 0 |
+| `stageK_change_low`, `stageK_change_high` | code-change terms of stages 1 and 2 | 0 |
+| `stageK_beta`, `stageK_tau_ns`, `stageK_settle_ns` | main phase | 0.35 or 0.43, 0, 10 ns |
+| `stageK_pred_beta`, `stageK_pred_tau_ns`, `stageK_pred_settle_ns` | predictive phase of stages 1 and 2 | 0.30, 0, 8.5 ns |
+| `stageK_noise` | input-referred noise of a sample, V rms | 0 |
+| `stageK_hi_offset`, `stageK_lo_offset`, `flash_lo_offset`, `flash_mid_offset`, `flash_hi_offset` | comparator offsets | 0 |
+| `sample_delay_ns`, `sample_skew_ns`, `track_weak_ns`, `decision_ns` | timing | 0.5, 0, 0, 1.5 ns |
+| `first_set` | main set of the first sample after power-down (0 for A) | 0 |
+| `seed` | noise seed | 1 |
+
+## Characterisation
+
+`model/characterise.py` is the `model` bench. It runs two ngspice decks at the corner through `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`, reads the capacitors from the netlist, writes `model.params` and runs the model three times:
+
+- `model/amp_char.sp` biases one amplifier from the `bias` cell and sweeps it in open loop into 0.5 pF. The gain over 0.27 to 0.83 V gives `A0`, `slope` and `curve`. An AC run of a copy held at its trip point gives gm and the input capacitance, and `.noise` of a copy closed for DC only gives the input noise density at 10 MHz. The same run gives the bias voltages for the next deck.
+- `model/mdac1_residue.sp` is the DC-point transient of `tb/mdac_cds_residue.sp` stretched to 15 samples, five in each decision region, on the `mdac_cds` cell with those bias voltages. The last sample of each set in each region follows a sample of the same set and code, and these fix the gain, DAC step and offset of that set by least squares. The first samples of a set after its code rose give `change_low` and `change_high`. The same run gives the delay from the master phase to the top-plate gate of each set, whose difference is the skew.
+- The feedback factors follow from Cf, Cs and C1 of `mdac_set` and `mdac_cds`, from Cf and Cs of `mdac_network`, and from the measured input capacitance. The time constants use gm and the loads of the budget (0.6 pF predictive, 0.5 pF main, 0.3 pF in stages 3 to 6), which are not simulated here.
+- The noise of a stage is an estimate: kT/C of its set on both halves, the amplifier's .noise density over a noise bandwidth of 1/(4 tau) on both halves, and in stages 1 and 2 the kT/C left on C1, all referred to the stage input.
+- The threshold scale is the reference capacitor of the comparator over a quarter of its input capacitors.
+
+The model then converts a coherent -1 dBFS sine of 4096 samples at 2.06 MHz (211 cycles) for `sndr_db`, the same at 19.91 MHz (2039 cycles) for `sndr_nyquist_db`, and a ramp of 32768 samples from -0.51 to +0.51 V for `dnl_lsb`, the largest DNL magnitude of the inner codes. It also prints the tones at fs/2 and fs/2 - fin below full scale, the missing codes of the ramp, and the fitted figures.
+
+Not characterised yet: the clock generator's delay from clk to the master phase (so `sample_delay_ns` is the delay after the master phase), `track_weak_ns` (left at 0), comparator offsets (0 without mismatch, the `comp_offset` bench gives them), the outputs' loads and the settling of stages 3 to 6 beyond their budget values, and the main-set mismatch (the bench runs without mismatch).
+
+## Agreement with the transistor sine
+
+After its own figures, `tb/post/sine.py` takes the lines of the run's `run.sp` ahead of `.include cells.spice` as the corner header and the run's `cells.spice` as the netlist, runs the same characterisation, and lets the model convert the 32 inputs that `code_error_lsb` uses, held over each sampling instant, with `first_set` set to the main set of the first of them. It prints the model codes and `agree_pct`, the share of samples whose model and transistor codes differ by at most one code. The added CPU time is that of the two decks, about 50 s at tt.
+
+In one `signoff sim signoff/foupipe.toml sine --corner tt` run of the working tree before this landing (12.7 CPU-minutes in all) the model agreed within one code on all 32 samples (`agree_pct = 100`). Nine samples differed by one code.
+
+## Results
+
+One `signoff sim signoff/foupipe.toml model --corner C` run at each corner, on the schematics of the working tree before this landing:
+
+| figure | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|
+| sndr_db (2.06 MHz) | 47.61 | 46.56 | 47.46 | 47.37 |
+| sndr_nyquist_db (19.91 MHz) | 47.56 | 47.06 | 47.32 | 47.30 |
+| dnl_lsb | 0.17 | 0.15 | 0.21 | 0.21 |
+
+The other figures of the tt and ss_cold runs:
+
+| figure | tt | ss_cold |
+|---|---|---|
+| amplifier gain at mid-window, dB | 44.4 | 47.0 |
+| least gain over 0.27 to 0.83 V, dB | 40.5 | 43.4 |
+| stage-1 gain error set A, B (settled samples), % | 0.024, 0.012 | 0.048, 0.040 |
+| stage-1 DAC error set A, B, % | 0.16, 0.17 | 0.13, 0.12 |
+| set offset difference, mV | 0.019 | 0.0004 |
+| change_low (code -1 to 0), mV | 0.11 | 3.6 |
+| stage-1 noise estimate, uV rms | 571 | 527 |
+| CPU time of the bench, s | 51 | 52 |
+
+The ss_hot and ff_hot runs took 50 and 51 s of CPU time.
+
+An ideal quantizer scores 48.75 dB in the same record, so the model loses about 1.1 dB at tt, mostly to the noise estimate. At ss_cold the code-change term of 3.6 mV takes another dB, the mechanism behind the stage-1 gain error row at that corner.
+
+The planted fault `tests/faults/c1_main_phase.patch` joins the main sets straight to the amplifier inputs, so C1 no longer corrects the main phase. In a patched copy of the project the bench measured a stage-1 gain error of 0.93% and a DAC error of 1.17% at tt, and SNDR fell from 47.61 to 46.51 dB. At ff_hot the same copy gave a gain error of 1.28% and 45.49 dB against 47.37 dB without the fault. The fault therefore fails the `sndr` row at ff_hot but not at tt, because a 1% error in stages 1 and 2 costs an 8-bit converter only about a dB.
+
+A main-set offset difference of 1.35 mV, the worst mismatch sample of the stage-1 offset run, was put into the tt parameters of the run above (`stage1_offset_b` raised by 1.35 mV). The fs/2 tone rose from -91.5 to -62.8 dBFS and SNDR fell from 47.61 to 46.94 dB, so both stay within -60 dBFS and 46 dB.
+
+## Not run
+
+- The model's main residue against `make mdac1-predictive-cut` (stage 1 with phase 2 cut by 2 ns at ss_hot) was not run.

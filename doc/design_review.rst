@@ -38,15 +38,24 @@ case, its severity, what was done and the test or run that now covers it.
        ``make mdac1-predictive-cut`` reruns it at ss_hot with phase 2 cut by
        2 ns. On commit 968da08 the cut raised the gain error at ss_hot from
        0.22% in the sign-off run to 0.25% (codes +1 and -1), so the predictive phase has margin.
-       The comparison with the model comes with the model.
+       On the netlists of this landing the cut took ss_hot from 0.332% to
+       0.399%. The model gave 0.202% and 0.237%, 39 to 41% low, and half of
+       the cut's effect, so it misses the 20% agreement; the cause is most
+       likely history terms that the model lacks (``doc/model.md``).
    * - R3
      - Data-valid stays high over codes lost at power-down entry, has no reset
        at power-up, and a 40-cycle count lands past 1 us.
      - serious
      - Logic on the free-running clk, count and valid cleared by pd, release
        through two flip-flops, count at most 37.
-     - Comes with the data-valid logic and its bench, both listed in
-       ``signoff/pending``.
+     - The logic bench ``logic`` (the model drives the RTL; pd at four offsets
+       in a cycle, valid between 24 and 40 cycles after each release, pd high
+       through power-up) and the reset test, rows ``logic_bench_failures``
+       and ``logic_reset_unknowns``; the planted fault
+       ``logic_stage3_delay``; on transistors the wake bench's
+       ``valid_errors`` at every corner (row ``wake_valid_errors``) and
+       ``make wake-valid`` with 200 ns of power-down, run at tt only
+       (``doc/logic.md``).
    * - R4
      - The bench list came to about 1,000 CPU-minutes, past the CI time-out.
      - serious
@@ -75,7 +84,9 @@ case, its severity, what was done and the test or run that now covers it.
      - moderate
      - ``mdac1_offset`` prints ``set_difference_mv``; the model carries both
        sets.
-     - ``mdac1_offset`` over 30 samples; the model run comes with the model.
+     - ``mdac1_offset`` over 30 samples. The model at tt with a set offset
+       difference of 1.35 mV, the worst sample of that run, gave the fs/2 tone
+       at -62.8 dBFS and 46.94 dB SNDR (``doc/model.md``).
    * - R8
      - Taking the clock edge as the sampling instant costs 2 LSB of code error
        at 3.75 MHz.
@@ -95,7 +106,10 @@ case, its severity, what was done and the test or run that now covers it.
      - moderate
      - Each decision is loaded with a logic input pin in the benches. The
        logic's power comes from the flow.
-     - The power goal comes with the flow and is listed in ``signoff/pending``.
+     - The goal ``power_with_logic_mw`` adds the flow's ``logic_power``
+       (0.254 mW at the typical Liberty corner, ``doc/flow.md``) to the
+       ``power`` row at tt, against 6 mW; ``tests/test_flow_figures.py``
+       reads known and garbled reports.
    * - R10
      - Stage 6 driving the flash is the widest loop and was not benched.
      - moderate

@@ -13,7 +13,7 @@ The technique follows J. Li and U.-K. Moon, "A 1.8-V 67-mW 10-bit 100-MS/s Pipel
                                       │           │           │                 │           │
                                       └───────────┴─── decisions (15) ──────────┴───────────┘
                                                                 │
-                                            alignment and correction logic (clk) ──► code[7:0]
+                                            alignment, correction and data-valid logic (clk, pd) ──► code[7:0], valid
 
  bias: IREF ──► vbp, vbpc, vbnc to 12 amplifiers, vx from a replica amplifier, power-down
  clockgen: clk ──► p1, p1e, p2, p2e, p1a, p1b, held low in power-down
@@ -29,7 +29,8 @@ The technique follows J. Li and U.-K. Moon, "A 1.8-V 67-mW 10-bit 100-MS/s Pipel
 | bias | ip/bias.sp | 1 | mirrors IREF, cascode biases, VX, power-down |
 | clockgen | ip/clockgen.sp | 1 | non-overlapping phases, early phases, half-rate select, power-down gating |
 | foupipe | ip/foupipe.sp | top | connects the blocks |
-| foupipe_align | rtl/foupipe_align.sv | logic | lines up the decisions and adds the overlapping bits |
+| foupipe_align | rtl/foupipe_align.sv | logic | lines up the decisions, adds the overlapping bits and drives the data-valid flag |
+| foupipe_model | model/foupipe_model.sv | model | real-number model of the whole converter, parameters fitted to block simulations at the corner |
 
 ## Results
 
@@ -77,8 +78,10 @@ make test            # unit tests, then signoff run on every configuration in si
 | command | what it runs | record |
 |---|---|---|
 | `make ramp-peaks` | each stage's peak output in a full-scale ramp at ss_cold | `doc/ramp_peaks.md` |
-| `make mdac1-predictive-cut` | `mdac1_gain` at ss_hot with phase 2 cut by 2 ns | |
+| `make mdac1-predictive-cut` | `mdac1_gain` at ss_hot with phase 2 cut by 2 ns, against the model | `doc/model.md` |
 | `make stage-check CORNER=...` | stage 3 loaded by stage 4: gain error and common-mode shift | `doc/failures/mdac_common_mode_gain.md` |
+| `make wake-valid CORNER=...` | the wake bench with 200 ns of power-down; codes flagged valid that are off | `doc/logic.md` |
+| `make flow` | the logic through the stock OpenROAD flow, in build/flow | `doc/flow.md` |
 | `make crossings` | each block's shortest bench at the corner crossings, the comparator at input common modes of 0.45 to 0.65 V, the clock generator's margins | `doc/crossings.md` |
 
 ## Layout
@@ -89,7 +92,7 @@ make test            # unit tests, then signoff run on every configuration in si
 
 Without mismatch the extracted core gives the stage-1 residue an offset of 3.28 mV at tt, because its p and n halves are not yet mirror images, so `signoff/foupipe.toml` still simulates the schematic of `mdac_cds` with its estimated wire loads, and every figure in the results above comes from schematics (see `doc/failures/mdac_cds_extracted_offset.md`).
 
-The project needs ngspice 45 with XSPICE and d_cosim, Icarus Verilog, Python 3 with NumPy (pytest and matplotlib are installed by `.ci/run` and `make sine`), the IHP SG13G2 PDK under `$PDK_ROOT`, and `signoff`, the sign-off tool of this design flow (`signoff help`). `signoff run signoff/foupipe.toml` judges every row of the specification. Only a run that ends with SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed, with its reason, in `signoff/pending`.
+The project needs ngspice 45 with XSPICE and d_cosim, Icarus Verilog, Python 3 with NumPy (pytest and matplotlib are installed by `.ci/run` and `make sine`), the IHP SG13G2 PDK under `$PDK_ROOT`, OpenROAD-flow-scripts under `$FLOW_HOME` with OpenROAD and Yosys, Magic, netgen and KLayout for the drawn core, and `signoff`, the sign-off tool of this design flow (`signoff help`). `signoff run signoff/foupipe.toml` judges every row of the specification. Only a run that ends with SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed, with its reason, in `signoff/pending`.
 
 ## Layout of the project
 
@@ -98,7 +101,9 @@ The project needs ngspice 45 with XSPICE and d_cosim, Icarus Verilog, Python 3 w
 | ip/ | one SPICE subcircuit a block, and the top level |
 | rtl/ | synthesisable SystemVerilog |
 | layout/ | the Magic script that draws `mdac_cds` |
-| tb/ | ngspice benches, their post scripts in tb/post, the d_cosim wrapper in tb/cosim |
+| tb/ | ngspice benches, their post scripts in tb/post, the d_cosim wrapper in tb/cosim, the Icarus logic bench and reset test in tb/logic |
 | signoff/ | the locked limits, the converter's configuration, the analog configuration of `mdac_cds` and the pending list |
 | doc/ | the design review table, design notes and failure notes |
+| model/ | the real-number model, its characterisation decks and its bench script |
+| flow/ | the OpenROAD flow configuration of the logic and its report reader |
 | tests/ | unit tests of the measurement code; tests/cases for inputs written here, tests/fixtures for inputs from elsewhere, tests/faults for planted faults |

@@ -108,6 +108,29 @@ The planted fault `tests/faults/c1_main_phase.patch` joins the main sets straigh
 
 A main-set offset difference of 1.35 mV, the worst mismatch sample of the stage-1 offset run, was put into the tt parameters of the run above (`stage1_offset_b` raised by 1.35 mV). The fs/2 tone rose from -91.5 to -62.8 dBFS and SNDR fell from 47.61 to 46.94 dB, so both stay within -60 dBFS and 46 dB.
 
-## Not run
+### Predictive phase cut by 2 ns
 
-- The model's main residue against `make mdac1-predictive-cut` (stage 1 with phase 2 cut by 2 ns at ss_hot) was not run.
+We compared the model's stage-1 main residue with the `mdac1_gain` bench at ss_hot, once with full phases and once with phase 2 cut by 2 ns (the `make mdac1-predictive-cut` run). The figure on both sides is `gain_error_pct`, the main residue error against 2 Vin - 0.5 V x code.
+
+For the model, a testbench outside the project drove `foupipe_model` with the 32 levels of the bench in its alternating order, after four samples at zero. The ramp ends at exactly -0.5 and +0.5 V, and set B takes the first level, as in the transistor runs. After each sample the testbench read the stored stage-1 main output and code, and the functions of `tb/post/mdac1_gain.py` gave the figures. The parameters are those of the `model` run below with every noise term at zero, because the transistor benches are noiseless transients. For the cut, `stage1_pred_settle_ns` was lowered from 8.5 to 6.5 ns.
+
+| run | command | CPU time |
+|---|---|---|
+| transistor, full phases | `signoff sim signoff/foupipe.toml mdac1_gain --corner ss_hot -j 1` | 7.3 min |
+| transistor, phase 2 cut | `signoff sim signoff/foupipe.toml mdac1_gain --corner ss_hot --at cut=2e-9 -j 1` | 7.1 min |
+| model parameters | `signoff sim signoff/foupipe.toml model --corner ss_hot` | 50 s |
+| model, full phases and cut | the residue testbench with the parameters of that run | under 1 s each |
+
+| gain_error_pct | transistor | model | model against transistor |
+|---|---|---|---|
+| full phases | 0.332 | 0.202 | -39% |
+| phase 2 cut by 2 ns | 0.399 | 0.237 | -41% |
+| change caused by the cut | +0.068 | +0.034 | -49% |
+
+The model does not agree within 20% with the transistor stage, either in the absolute figure or in the effect of the cut.
+
+Most of the transistor change comes from the first level of the ramp (-0.5 V on set B, after the samples at zero). Its residue moved by 0.82 mV with the cut, which alone raises the set-B slope error at code -1 from 0.289 to 0.399%. Without that sample the transistor figure would rise by only 0.012 points. In the model the same sample moved by -0.09 mV.
+
+On the other samples the transistor residue changed by -0.20 mV per volt of output swing from the previous sample, so the cut leaves more of the previous output in the main residue. The model's copied predictive error has about the same size but the opposite sign (+0.18 mV per volt). Lengthening the model's main phase by the same 2 ns, as the cut does in the bench, changed no figure in the table.
+
+The most likely reason is the model's missing history terms. Its only memory of the previous sample is the code-change term and the predictive settling from the previous output, while the characterisation fits the residue on samples that follow one of the same set and code. Every sample of the bench's ramp follows a large swing, which may also be why the model is about 40% low with full phases. The model was not tuned to this record.

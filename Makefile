@@ -4,7 +4,7 @@ LONGEST := signoff/foupipe.toml
 VVP := build/rtl/foupipe_cosim.vvp
 RTL := rtl/foupipe_align.sv tb/cosim/foupipe_cosim.sv
 
-.PHONY: all tools rtl sine bench flow ramp-peaks mdac1-predictive-cut wake-valid stage-check crossings layout unit test clean
+.PHONY: all tools rtl sine bench flow datasheet ramp-peaks mdac1-predictive-cut wake-valid stage-check crossings layout unit test clean
 
 all: rtl
 
@@ -94,6 +94,16 @@ layout:
 	test -s build/layout/mdac_cds.gds
 	sed '/^\* WIRE LOADS/,/^\.ends/{/^XCW/d}' ip/mdac_cds.sp > build/layout/mdac_cds.sp
 	! grep -q cparasitic build/layout/mdac_cds.sp
+
+# DATASHEET
+# The specification table and the pictures of doc/datasheet.md, from the sign-off run left in
+# build/signoff/foupipe by make test, which RUN names (for example RUN="the CI run of commit abc1234").
+SPEC := build/signoff/foupipe/spec
+datasheet:
+	@test -n "$(RUN)" || { echo "error: RUN must name the sign-off run" >&2; exit 1; }
+	python3 doc/tables.py $(SPEC) --run "$(RUN)"
+	python3 tb/plot_sine.py $(SPEC)/sine/tt doc/sine_tt.png
+	python3 model/plot.py $(SPEC)/model/tt doc/model_spectrum_tt.png doc/model_dnl_tt.png
 
 # TESTS
 unit:

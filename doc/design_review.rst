@@ -40,8 +40,9 @@ case, its severity, what was done and the test or run that now covers it.
        0.22% in the sign-off run to 0.25% (codes +1 and -1), so the predictive phase has margin.
        On the netlists of this landing the cut took ss_hot from 0.332% to
        0.399%. The model gave 0.202% and 0.237%, 39 to 41% low, and half of
-       the cut's effect, so it misses the 20% agreement; the cause is most
-       likely history terms that the model lacks (``doc/model.md``).
+       the cut's effect, so it misses the 20% agreement; the likely cause is
+       a DAC step that the characterisation deck does not reproduce
+       (``doc/failures/model_predictive_cut.md``), listed in ``signoff/pending``.
    * - R3
      - Data-valid stays high over codes lost at power-down entry, has no reset
        at power-up, and a 40-cycle count lands past 1 us.

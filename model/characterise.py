@@ -88,11 +88,27 @@ def stage1_residue(folder, includes, amp):
         gain, dac, offset = sets[owner]
         changes[owner] = {code: values[f"residue{sample}"] - (gain * RESIDUE_INPUTS[code] - dac * code + offset)
                           for code, sample in CHANGED[owner].items()}
-    return sets, changes, values["delay_a_ns"], values["delay_b_ns"]
+    return sets, changes, values["delay_a_ns"], values["delay_b_ns"], bias
+
+
+def tracking(folder, includes, bias):
+    """Tracking lag of the voltage across Cs behind the source, on the sine of the sine bench."""
+    run_deck("track_lag", folder, dict(includes, BIAS=bias))
+    columns = measure.read_columns(folder / "track.txt", ["time", "source", "plate_a", "plate_b", "top_a", "top_b"])
+    instants, tracked = measure.lag_samples(columns, supply())
+    return measure.lag_fit(instants, tracked, columns["time"], columns["source"])
+
+
+def supply():
+    text = os.environ.get("SIGNOFF_VDD", "")
+    try:
+        return float(text)
+    except ValueError:
+        raise ModelError(f"SIGNOFF_VDD is {text!r}, not a voltage") from None
 
 
 # PARAMETERS
-def parameters(amp, sets, changes, delays, bodies, seed):
+def parameters(amp, sets, changes, delays, bodies, seed, lag):
     """Model parameters from the block figures, capacitors read from the netlist."""
     kt = BOLTZMANN * (273.15 + float(os.environ.get("SIGNOFF_TEMP", "27")))
     set_cf = measure.capacitance(bodies, "mdac_set", r"XCFP\d+")
@@ -139,6 +155,7 @@ def parameters(amp, sets, changes, delays, bodies, seed):
         "threshold_scale": comparator_ref / comparator_in / 0.25,
         "sample_delay_ns": delays[0], "sample_skew_ns": delays[1] - delays[0],
         "decision_ns": max(delays) + 1.0, "seed": seed,
+        "track_lag_ns": lag["lag"] * 1e9, "track_weak_ns": lag["weak"] * 1e9, "track_width": lag["width"],
         "stage1_gain": gain_a * static, "stage1_dac": dac_a * static, "stage1_offset": offset_a * static,
         "stage1_gain_b": gain_b * static, "stage1_dac_b": dac_b * static, "stage1_offset_b": offset_b * static,
         "stage2_gain": gain_a * static, "stage2_dac": dac_a * static, "stage2_offset": offset_a * static,
@@ -178,10 +195,11 @@ def characterise(folder, header, netlist, seed=1):
             raise ModelError(f"{path}: no such file")
     includes = {"HEADER": header.resolve(), "NETLIST": netlist.resolve()}
     amp = amplifier(folder, includes)
-    sets, changes, delay_a, delay_b = stage1_residue(folder, includes, amp)
-    params = parameters(amp, sets, changes, (delay_a, delay_b), measure.read_netlist(netlist), seed)
+    sets, changes, delay_a, delay_b, bias = stage1_residue(folder, includes, amp)
+    lag = tracking(folder, includes, bias.name)
+    params = parameters(amp, sets, changes, (delay_a, delay_b), measure.read_netlist(netlist), seed, lag)
     write_parameters(folder / "model.params", params)
-    return params, amp, sets
+    return params, amp, sets, lag
 
 
 # AGREEMENT WITH A TRANSISTOR RUN
@@ -200,22 +218,32 @@ def header_of_run(deck, header):
     return Path(header)
 
 
-def convert_list(binary, params, folder, vin):
-    """Model codes of a list of inputs, one sample each, held over its sampling instant."""
+def convert_list(binary, params, folder, vin, slope=None):
+    """Model codes of a list of inputs, one sample each, given at the model's sampling instant.
+
+    Without slopes (V/s) every input is held over its instant.
+    """
     folder = Path(folder)
+    slope = np.zeros(len(vin)) if slope is None else np.asarray(slope, dtype=float)
+    if slope.size != len(vin):
+        raise ModelError(f"{slope.size} slopes for {len(vin)} inputs")
     listing = folder / "model_vin.txt"
-    listing.write_text("".join(f"{value:.9f}\n" for value in vin))
+    listing.write_text("".join(f"{value:.9f} {rate * 1e-9:.9f}\n" for value, rate in zip(vin, slope)))
     return convert(binary, params, folder / "model_codes.txt", "+mode=list", f"+list={listing}")
 
 
-def agreement(folder, vin, codes, first_set):
-    """Model parameters from the run's own corner and cells, then the share of agreeing codes."""
+def agreement(folder, vin, slope, codes, first_set):
+    """Model parameters from the run's own corner and cells, then the share of agreeing codes.
+
+    vin and slope are the input and its slope at the sampling instant itself, so the model
+    adds its whole tracking lag.
+    """
     folder = Path(folder)
     header = header_of_run(folder / "run.sp", folder / "model_header.spice")
-    params, _, _ = characterise(folder, header, folder / "cells.spice")
+    params, _, _, _ = characterise(folder, header, folder / "cells.spice")
     params["first_set"] = first_set
     write_parameters(folder / "model_agree.params", params)
-    model_codes = convert_list(compile_model(folder), folder / "model_agree.params", folder, vin)
+    model_codes = convert_list(compile_model(folder), folder / "model_agree.params", folder, vin, slope)
     return measure.agree_pct(model_codes, codes), model_codes
 
 
@@ -274,7 +302,7 @@ def main():
     if not header or not netlist:
         raise ModelError("SIGNOFF_HEADER and SIGNOFF_NETLIST must name the corner header and the netlist")
     seed = int(os.environ.get("SIGNOFF_SEED") or 1)
-    params, amp, sets = characterise(folder, header, netlist, seed)
+    params, amp, sets, lag = characterise(folder, header, netlist, seed)
     results = figures(folder, folder / "model.params")
 
     for name, value in results.items():
@@ -292,6 +320,11 @@ def main():
     emit("stage1_change_low_mv", abs(params["stage1_change_low"]) * 1e3)
     emit("stage1_change_high_mv", abs(params["stage1_change_high"]) * 1e3)
     emit("sample_skew_ps", abs(params["sample_skew_ns"]) * 1e3)
+    emit("track_lag_ns", params["track_lag_ns"])
+    emit("track_weak_ns", params["track_weak_ns"])
+    emit("track_width_v", params["track_width"])
+    emit("track_mid_lag_ns", params["track_lag_ns"] + params["track_weak_ns"])
+    emit("track_fit_uv", lag["residue"] * 1e6)
     emit("threshold_scale", params["threshold_scale"])
     emit("stage1_noise_uv", params["stage1_noise"] * 1e6)
     emit("main_tau_ns", params["stage1_tau_ns"])

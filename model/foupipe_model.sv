@@ -28,7 +28,9 @@ module foupipe_model (
   real cds_ratio = 0.4;          // amplifier input capacitance over C1
   real sample_delay_ns = 0.5;    // sampling instant of set A after the falling clk edge
   real sample_skew_ns = 0.0;     // set B instant less set A instant
+  real track_lag_ns = 0.0;       // tracking lag of the voltage across Cs away from mid-scale
   real track_weak_ns = 0.0;      // extra tracking lag at mid-scale, where the input switches are weakest
+  real track_width = 0.25;       // input level at which the extra lag has fallen to 1/e, differential
   real decision_ns = 1.5;        // comparator outputs after the clk edge that starts their phase
   real first_set = 0.0;          // main set of the first sample after power-down, 0 for A
   real seed = 1.0;
@@ -111,7 +113,9 @@ module foupipe_model (
     else if (key == "cds_ratio") cds_ratio = value;
     else if (key == "sample_delay_ns") sample_delay_ns = value;
     else if (key == "sample_skew_ns") sample_skew_ns = value;
+    else if (key == "track_lag_ns") track_lag_ns = value;
     else if (key == "track_weak_ns") track_weak_ns = value;
+    else if (key == "track_width") track_width = value;
     else if (key == "decision_ns") decision_ns = value;
     else if (key == "first_set") first_set = value;
     else if (key == "seed") seed = value;
@@ -156,6 +160,9 @@ module foupipe_model (
     if (decision_ns <= sample_delay_ns + 0.05 || decision_ns <= sample_delay_ns + sample_skew_ns + 0.05
         || decision_ns > 10.0)
       $fatal(1, "foupipe_model: decision_ns must follow both sampling instants and stay within 10 ns");
+    if (track_lag_ns < 0.0 || track_lag_ns > 3.0 || track_lag_ns + track_weak_ns < 0.0
+        || track_lag_ns + track_weak_ns > 3.0 || track_width <= 0.0)
+      $fatal(1, "foupipe_model: the tracking lag must stay within 0 to 3 ns and track_width be positive");
     if (amp_gain <= 0.0 || cds_ratio < 0.0 || threshold_scale <= 0.0)
       $fatal(1, "foupipe_model: amp_gain, cds_ratio and threshold_scale must be positive");
     for (int k = 1; k <= STAGES; k++)
@@ -309,12 +316,12 @@ module foupipe_model (
     int set;
     real instant;
     set = (index + $rtoi(first_set)) % 2;
-    instant = high_time + sample_delay_ns + (set == 1 ? sample_skew_ns : 0.0);
+    instant = high_time + sample_delay_ns + (set == 1 ? sample_skew_ns : 0.0) - track_lag_ns;
     if (instant < SLOPE_SPAN) instant = SLOPE_SPAN;
     #(instant - SLOPE_SPAN) early = vin;
     #(SLOPE_SPAN) late = vin;
     slope = (late - early) / SLOPE_SPAN;
-    sampled = late - track_weak_ns * (1.0 - 4.0 * late * late) * slope;
+    sampled = late - track_weak_ns * $exp(-((late / track_width) ** 2)) * slope;
     if (!pd) convert(sampled, set, index);
   endtask
 

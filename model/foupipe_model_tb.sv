@@ -28,6 +28,7 @@ module foupipe_model_tb;
   real   phase = 0.3;
   real   ramp_low = -0.51, ramp_high = 0.51;
   real   values [$];
+  real   slopes [$];               // V/ns of each listed input at the model's sampling instant
   real   start;                    // falling edge of the first recorded sample
   int    kind = SINE;
 
@@ -42,12 +43,24 @@ module foupipe_model_tb;
     return values[n];
   endfunction
 
+  // A list line holds an input and optionally its slope in V/ns, which the input
+  // keeps around the sampling instant of the model.
   task automatic read_list(string path);
-    int fd;
-    real value;
+    int fd, count, number;
+    string line;
+    real value, slope, extra;
     fd = $fopen(path, "r");
     if (fd == 0) $fatal(1, "cannot open input list %s", path);
-    while ($fscanf(fd, "%f", value) == 1) values.push_back(value);
+    number = 0;
+    while ($fgets(line, fd) != 0) begin
+      number++;
+      slope = 0.0;
+      count = $sscanf(line, "%f %f %f", value, slope, extra);
+      if (count <= 0) continue;
+      if (count > 2) $fatal(1, "%s line %0d is not 'input [slope]': %s", path, number, line);
+      values.push_back(value);
+      slopes.push_back(count == 2 ? slope : 0.0);
+    end
     $fclose(fd);
     if (values.size() == 0) $fatal(1, "%s holds no input value", path);
     samples = values.size();
@@ -80,13 +93,32 @@ module foupipe_model_tb;
     else if (mode != "sine")
       $fatal(1, "unknown +mode=%s", mode);
     if (samples < 1) $fatal(1, "+samples must be positive");
+    #1;
+    if (model.sample_delay_ns - model.track_lag_ns - model.SLOPE_SPAN < -WINDOW
+        || model.sample_delay_ns + model.sample_skew_ns > WINDOW)
+      $fatal(1, "the model samples outside the %0.1f ns that the input follows around the clk edge", WINDOW);
   end
 
-  // Held inputs change in the middle of phase 2, for the sample of the next
-  // cycle. The sine follows in fine steps around every falling edge, where the
-  // model reads it.
-  always @(negedge clk) if (!pd && kind != SINE) begin
+  // Ramp inputs change in the middle of phase 2, for the sample of the next
+  // cycle. The sine and the listed inputs follow in fine steps around every
+  // falling edge, where the model reads them.
+  always @(negedge clk) if (!pd && kind == RAMP) begin
     #(HALF / 2.0) vin = held(cycle + 1 - FLUSH);
+  end
+
+  // A listed input is its value at the mean sampling instant of the two main sets.
+  always @(posedge clk) if (!pd && kind == LIST) begin
+    int n;
+    real reference;
+    reference = $realtime + HALF + model.sample_delay_ns + model.sample_skew_ns / 2.0;
+    #(HALF - WINDOW);
+    n = cycle - FLUSH;
+    if (n < 0) n = 0;
+    if (n >= samples) n = samples - 1;
+    for (int i = 0; i < $rtoi(2.0 * WINDOW / STEP); i++) begin
+      vin = values[n] + slopes[n] * ($realtime + STEP / 2.0 - reference);
+      #(STEP);
+    end
   end
 
   always @(posedge clk) if (!pd && kind == SINE) begin

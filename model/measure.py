@@ -212,3 +212,100 @@ def read_sweep(path):
     if data.ndim != 2 or data.shape[1] != 2 or data.shape[0] < 10:
         raise ModelError(f"{path}: not two columns of at least 10 rows")
     return data[:, 0], data[:, 1]
+
+
+# TRACKING LAG
+# Lag of the voltage across Cs behind the input source at the top-plate gate edges,
+# lag(v) = lag + weak exp(-(v / width)^2), with the width picked from a grid.
+LAG_WIDTHS = np.arange(0.10, 0.505, 0.01)
+LAG_SKIP = 45e-9          # first sample of each set tracks from the start-up state
+LSB = 1.0 / CODES
+
+
+def read_columns(path, names):
+    """Named columns of a wrdata file written with wr_singlescale and wr_vecnames."""
+    path = Path(path)
+    if not path.is_file():
+        raise ModelError(f"{path}: no such file")
+    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
+    if len(lines) < 3:
+        raise ModelError(f"{path}: fewer than two rows")
+    header = [word.lower() for word in lines[0]]
+    try:
+        data = np.array(lines[1:], dtype=float)
+    except ValueError:
+        raise ModelError(f"{path}: unreadable row") from None
+    if data.ndim != 2 or data.shape[1] != len(header) or not np.all(np.isfinite(data)):
+        raise ModelError(f"{path}: rows do not match the header {header}")
+    missing = [name for name in names if name.lower() not in header]
+    if missing:
+        raise ModelError(f"{path}: no column {', '.join(missing)}")
+    return {name: data[:, header.index(name.lower())] for name in names}
+
+
+def falling_edges(time, values, level):
+    above = values > level
+    edges = np.flatnonzero(~above[1:] & above[:-1])
+    fraction = (level - values[edges]) / (values[edges + 1] - values[edges])
+    return time[edges] + fraction * (time[edges + 1] - time[edges])
+
+
+def level_lag(level, lag, weak, width):
+    """Tracking lag at a differential input level, in the unit of lag and weak."""
+    return lag + weak * np.exp(-(np.asarray(level, dtype=float) / width) ** 2)
+
+
+def lag_samples(columns, vdd):
+    """Gate edges of both main sets after start-up, and the voltage across Cs at each."""
+    time = columns["time"]
+    instants, tracked = [], []
+    for plate, gate in (("plate_a", "top_a"), ("plate_b", "top_b")):
+        edges = falling_edges(time, columns[gate], vdd / 2)
+        edges = edges[edges > LAG_SKIP]
+        instants.append(edges)
+        tracked.append(np.interp(edges, time, columns[plate]))
+    instants, tracked = np.concatenate(instants), np.concatenate(tracked)
+    order = np.argsort(instants)
+    return instants[order], tracked[order]
+
+
+def lag_fit(instants, tracked, time, source):
+    """Lag, weak-zone lag and width, gain and offset of the voltage across Cs against the source.
+
+    tracked = gain x source(t - lag(v)) + offset, linearised about each instant, where v is
+    the tracked level. The samples must cover mid-scale and both slopes near it, or the
+    weak zone cannot be told from the mean lag.
+    """
+    instants, tracked = np.asarray(instants, dtype=float), np.asarray(tracked, dtype=float)
+    time, source = np.asarray(time, dtype=float), np.asarray(source, dtype=float)
+    if instants.size < 16 or instants.size != tracked.size:
+        raise ModelError(f"{tracked.size} tracked samples at {instants.size} instants, at least 16 are needed")
+    if not (np.all(np.isfinite(tracked)) and np.all(np.isfinite(instants))):
+        raise ModelError("a tracked sample is not finite")
+    if time.size < 10 or instants.min() < time[0] or instants.max() > time[-1]:
+        raise ModelError("an instant lies outside the source record")
+    value = np.interp(instants, time, source)
+    slope = np.interp(instants, time, np.gradient(source, time))
+    near = np.abs(tracked) < 0.1
+    if tracked.max() < 0.3 or tracked.min() > -0.3 or near.sum() < 2:
+        raise ModelError("the tracked samples do not cover mid-scale and both ends")
+    if not (np.any(slope[near] > 0) and np.any(slope[near] < 0)):
+        raise ModelError("the samples near mid-scale do not cover both slopes")
+    best = None
+    for width in LAG_WIDTHS:
+        shape = np.exp(-(tracked / width) ** 2)
+        matrix = np.column_stack([value, -slope, -slope * shape, np.ones_like(value)])
+        solution, *_ = np.linalg.lstsq(matrix, tracked, rcond=None)
+        residue = float(np.sqrt(np.mean((tracked - matrix @ solution) ** 2)))
+        if best is None or residue < best[0]:
+            best = (residue, float(width), solution)
+    residue, width, (gain, lag, weak, offset) = best
+    if not 0.9 < gain < 1.1:
+        raise ModelError(f"the voltage across Cs follows the source with a gain of {gain:.3f}, not 1")
+    lag, weak = lag / gain, weak / gain
+    if residue > LSB:
+        raise ModelError(f"the lag fit leaves {residue * 1e3:.2f} mV rms")
+    if not (0 <= lag < 3e-9 and 0 <= lag + weak < 3e-9):
+        raise ModelError(f"lag {lag * 1e9:.2f} ns and weak-zone lag {weak * 1e9:.2f} ns leave 0 to 3 ns")
+    return {"lag": float(lag), "weak": float(weak), "width": width, "gain": float(gain),
+            "offset": float(offset), "residue": residue}

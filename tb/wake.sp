@@ -37,7 +37,9 @@ vpd_source pd_source 0 pwl(0 {vdd} 5n {vdd} 5.1n 0 {asleep} 0 {asleep+100p} {vdd
 * count. The logic samples only on clk edges, so the default is kept.
 set xtrtol=7
 save v(clk) v(pd) v(valid) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) i(vdda)
-tran 1n $&record
+* At ff_hot the first phase 1 after the release stopped the run with a timestep too small, and
+* a 0.5 ns step limit carries it through with the same codes and wake time.
+tran 1n $&record 0 0.5n
 let clock = v(clk)
 let powerdown = v(pd)
 let flag = v(valid)

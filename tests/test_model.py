@@ -248,10 +248,11 @@ AMP = {"amp_gain": 160.0, "amp_gain_slope": 0.0, "amp_gain_curve": 0.0, "amp_qui
        "cin": 65e-15, "density": 8e-9}
 SETS = {0: (2.0, 0.5, 0.0), 1: (1.98, 0.49, 0.001)}
 CHANGES = {0: {0: -0.004, 1: 0.0}, 1: {0: -0.002, 1: 0.001}}
+LAG = {"lag": 1.4e-9, "weak": 1.1e-9, "width": 0.22, "gain": 1.0, "offset": 0.0, "residue": 3e-4}
 
 
 def test_parameters_from_the_project_capacitors():
-    params = characterise.parameters(AMP, SETS, CHANGES, (0.26, 0.36), project_bodies(), 1)
+    params = characterise.parameters(AMP, SETS, CHANGES, (0.26, 0.36), project_bodies(), 1, LAG)
     assert params["stage1_pred_beta"] == pytest.approx(0.29, abs=0.01)
     assert params["stage1_beta"] == pytest.approx(0.30, abs=0.01)
     assert params["stage3_gain"] == pytest.approx(2.0, abs=1e-9)
@@ -263,10 +264,12 @@ def test_parameters_from_the_project_capacitors():
     assert params["stage1_change_low"] == pytest.approx(-0.003)
     assert params["stage2_change_high"] == pytest.approx(0.0005)
     assert 200e-6 < params["stage1_noise"] < 2e-3
+    assert params["track_lag_ns"] == pytest.approx(1.4) and params["track_weak_ns"] == pytest.approx(1.1)
+    assert params["track_width"] == pytest.approx(0.22)
 
 
 def test_half_area_reference_capacitor_about_halves_the_thresholds():
-    params = characterise.parameters(AMP, SETS, CHANGES, (0.26, 0.36), project_bodies(ratio_units=0.5), 1)
+    params = characterise.parameters(AMP, SETS, CHANGES, (0.26, 0.36), project_bodies(ratio_units=0.5), 1, LAG)
     assert params["threshold_scale"] == pytest.approx(0.51, rel=0.02)
 
 

@@ -72,3 +72,19 @@ def test_agreement_without_the_run_deck_fails_in_the_post_script(tmp_path):
     result = {"vin": np.zeros(32), "codes": np.full(32, 128), "owners": np.zeros(32, dtype=int)}
     with pytest.raises(MeasureError, match="model agreement"):
         sine.agreement(tmp_path, result)
+
+
+@pytest.mark.parametrize("slope", [10e6, -10e6])
+def test_input_line_gives_value_and_slope_at_the_instant_past_its_kick(slope):
+    time = np.arange(0, 40e-9, 10e-12)
+    vin = 0.1 + slope * (time - 20e-9)
+    vin[(time > 19.9e-9) & (time < 20.3e-9)] += 0.005
+    values, slopes = sine.input_lines(time, vin, np.array([20e-9]))
+    assert values[0] == pytest.approx(0.1, abs=1e-6)
+    assert slopes[0] == pytest.approx(slope, rel=1e-3)
+
+
+def test_input_line_without_a_record_before_the_instant_fails():
+    time = np.arange(0, 40e-9, 1e-9)
+    with pytest.raises(MeasureError):
+        sine.input_lines(time, np.zeros_like(time), np.array([20e-9]))

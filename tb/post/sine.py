@@ -107,11 +107,46 @@ def run(arguments):
 
 # MODEL AGREEMENT
 # The model takes its parameters from block simulations at the corner of this run,
-# with its header and cells, and converts the same 32 inputs.
+# with its header and cells, and converts the same 32 inputs. It adds its own whole
+# tracking lag, so it is given each input and its slope at the sampling instant
+# itself, not at the instant less the lag measured above.
+QUIET_SPAN = (2e-9, 0.5e-9)   # pins read this long before the instant, clear of its gate kick
+
+
+def raw_instants(table, vdd, period, result):
+    """The common sampling instants of the 32 samples, before the lag is taken off."""
+    time = table["time"]
+    gates, _ = conversion.sampling_instants(time, [table["top_a"], table["top_b"]], vdd)
+    falls = crossings(time, table["clock"], vdd / 2, rising=False)
+    gates = gates[gates > falls[0]]
+    edges, delays = clock_delays(falls, gates, period)
+    available = conversion.code_reads(time, table["clock"], vdd, edges + delays.mean()).size
+    instants = edges[available - SAMPLES:available] + result["delay"]
+    if not np.allclose(sample(time, table["vin"], instants - result["lag"]), result["vin"], atol=1e-6, rtol=0):
+        raise MeasureError("the instants do not give the inputs of the code error")
+    return instants
+
+
+def input_lines(time, vin, instants):
+    """Value and slope of the input at each instant, from a line through the pins just before it."""
+    values, slopes = [], []
+    for instant in instants:
+        window = (time >= instant - QUIET_SPAN[0]) & (time <= instant - QUIET_SPAN[1])
+        if window.sum() < 5:
+            raise MeasureError(f"fewer than 5 input points before {instant * 1e9:.1f} ns")
+        slope, intercept = np.polyfit(time[window] - instant, vin[window], 1)
+        values.append(intercept)
+        slopes.append(slope)
+    return np.array(values), np.array(slopes)
+
+
 def agreement(folder, result):
     try:
-        share, model_codes = characterise.agreement(folder, result["vin"], result["codes"], int(result["owners"][0]))
-    except ModelError as error:
+        table = read_table(Path(folder) / "sine.txt", COLUMNS)
+        instants = raw_instants(table, conversion.supply(), 25e-9, result)
+        vin, slope = input_lines(table["time"], table["vin"], instants)
+        share, model_codes = characterise.agreement(folder, vin, slope, result["codes"], int(result["owners"][0]))
+    except (ModelError, MeasureError) as error:
         raise MeasureError(f"model agreement: {error}") from None
     print("model codes: " + " ".join(map(str, model_codes)))
     return share

@@ -73,7 +73,7 @@ make sine            # the whole converter converts a 32-sample sine at tt (CORN
 make test            # unit tests, then signoff run on every configuration in signoff/
 ```
 
-`make sine` first checks the tools and installs pytest and matplotlib, then prints the 32 codes, the code error after a gain and offset fit, the skew between the main sets, each stage's output extremes and the power, and writes `build/sine/sine_tt.png` (codes against the ideal quantizer). `make bench BENCH=NAME CORNER=tt` runs one bench at one corner. Longer runs stay outside CI and are recorded in `doc/`:
+`make sine` first checks the tools and installs pytest and matplotlib, then prints the 32 codes, the code error after a gain and offset fit, the skew between the main sets, each stage's output extremes, the power, and the codes of the real-number model for the same samples with their agreement, and writes `build/sine/sine_tt.png` (codes against the ideal quantizer). `make bench BENCH=NAME CORNER=tt` runs one bench at one corner. Longer runs stay outside CI and are recorded in `doc/`:
 
 | command | what it runs | record |
 |---|---|---|

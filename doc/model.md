@@ -21,7 +21,11 @@ Stage 1 has two main sets that take turns, each with its own gain, DAC step and 
 
 The predictive input of stage 1 and the inputs of both sets are the same sample. Stage 2 decides on the predictive residue of stage 1 and converts its main residue, as the transistor stage does. Every stage adds Gaussian noise at its input from `$dist_normal` with a fixed seed.
 
-The sample is taken `sample_delay_ns` after the falling clk edge, plus `sample_skew_ns` for set B. A negative delay is allowed, because the tracking lag can put the effective instant ahead of the edge. The input is read twice, 0.2 ns apart, and `track_weak_ns x (1 - 4 v^2)` times its slope is taken off, which stands for the weak zone of the input switches at mid-scale.
+The top-plate gate of a main set falls `sample_delay_ns` after the falling clk edge, plus `sample_skew_ns` for set B. The charge on Cs lags the input by
+
+    lag(v) = track_lag_ns + track_weak_ns x exp(-(v / track_width)^2)
+
+where `v` is the differential input level. The model reads the input twice, 0.2 ns apart, ending `track_lag_ns` before the gate edge, and takes `track_weak_ns x exp(-(v / track_width)^2)` times the slope off the second reading. The second term stands for the weak zone of the input transmission gates and the top-plate switch near mid-scale. A negative delay is allowed, because the lag can put the effective instant ahead of the clk edge.
 
 ## Interface and timing
 
@@ -53,7 +57,9 @@ Parameters are `key = value` lines (spaces around `=`, `#` starts a comment line
 | `stageK_pred_beta`, `stageK_pred_tau_ns`, `stageK_pred_settle_ns` | predictive phase of stages 1 and 2 | 0.30, 0, 8.5 ns |
 | `stageK_noise` | input-referred noise of a sample, V rms | 0 |
 | `stageK_hi_offset`, `stageK_lo_offset`, `flash_lo_offset`, `flash_mid_offset`, `flash_hi_offset` | comparator offsets | 0 |
-| `sample_delay_ns`, `sample_skew_ns`, `track_weak_ns`, `decision_ns` | timing | 0.5, 0, 0, 1.5 ns |
+| `sample_delay_ns`, `sample_skew_ns`, `decision_ns` | timing | 0.5, 0, 1.5 ns |
+| `track_lag_ns`, `track_weak_ns` | tracking lag away from mid-scale, and its extra part at mid-scale | 0, 0 |
+| `track_width` | input level at which the extra lag has fallen to 1/e, V differential | 0.25 |
 | `first_set` | main set of the first sample after power-down (0 for A) | 0 |
 | `seed` | noise seed | 1 |
 
@@ -63,23 +69,56 @@ Parameters are `key = value` lines (spaces around `=`, `#` starts a comment line
 
 - `model/amp_char.sp` biases one amplifier from the `bias` cell and sweeps it in open loop into 0.5 pF. The gain over 0.27 to 0.83 V gives `A0`, `slope` and `curve`. An AC run of a copy held at its trip point gives gm and the input capacitance, and `.noise` of a copy closed for DC only gives the input noise density at 10 MHz. The same run gives the bias voltages for the next deck.
 - `model/mdac1_residue.sp` is the DC-point transient of `tb/mdac_cds_residue.sp` stretched to 15 samples, five in each decision region, on the `mdac_cds` cell with those bias voltages. The last sample of each set in each region follows a sample of the same set and code, and these fix the gain, DAC step and offset of that set by least squares. The first samples of a set after its code rose give `change_low` and `change_high`. The same run gives the delay from the master phase to the top-plate gate of each set, whose difference is the skew.
+- `model/track_lag.sp` drives the same cell with the sine of the sine bench (3.75 MHz, -1 dBFS, 0.55 V common mode, 50 ohm a side) for 34 samples. The decisions stay at code 0, so that the DAC shorts the bottom plates of a set while it amplifies and every tracking phase starts from the same differential zero. At the falling edge of each main set's top-plate gate after the first of that set, the voltage across Cs (both plates, both halves) is read against the source, which gives 32 samples on 32 phases of the sine. A least-squares fit of `gain x source(t - lag(v)) + offset`, linearised about each instant, gives `track_lag_ns` and `track_weak_ns` for every width on a grid of 0.10 to 0.50 V in 10 mV steps, and the width with the least residue is kept. The fit fails if its gain leaves 0.9 to 1.1, its residue exceeds 1 LSB rms, the lag at any level leaves 0 to 3 ns, or the samples do not cover both ends and both slopes near mid-scale.
 - The feedback factors follow from Cf, Cs and C1 of `mdac_set` and `mdac_cds`, from Cf and Cs of `mdac_network`, and from the measured input capacitance. The time constants use gm and the loads of the budget (0.6 pF predictive, 0.5 pF main, 0.3 pF in stages 3 to 6), which are not simulated here.
 - The noise of a stage is an estimate: kT/C of its set on both halves, the amplifier's .noise density over a noise bandwidth of 1/(4 tau) on both halves, and in stages 1 and 2 the kT/C left on C1, all referred to the stage input.
 - The threshold scale is the reference capacitor of the comparator over a quarter of its input capacitors.
 
 The model then converts a coherent -1 dBFS sine of 4096 samples at 2.06 MHz (211 cycles) for `sndr_db`, the same at 19.91 MHz (2039 cycles) for `sndr_nyquist_db`, and a ramp of 32768 samples from -0.51 to +0.51 V for `dnl_lsb`, the largest DNL magnitude of the inner codes. It also prints the tones at fs/2 and fs/2 - fin below full scale, the missing codes of the ramp, and the fitted figures.
 
-Not characterised yet: the clock generator's delay from clk to the master phase (so `sample_delay_ns` is the delay after the master phase), `track_weak_ns` (left at 0), comparator offsets (0 without mismatch, the `comp_offset` bench gives them), the outputs' loads and the settling of stages 3 to 6 beyond their budget values, and the main-set mismatch (the bench runs without mismatch).
+The lag is measured against the source, so it includes the 50 ohm resistors, and the pins lag the source by about 50 ps at tt and ss_cold.
+
+We tried the form `1 - 4 v^2` for the extra lag first. At ss_cold it left 1.08 mV rms (1.83 mV at worst), because the lag is flat from 0.3 V outwards and rises steeply inside 0.2 V. The Gaussian leaves 0.26 mV rms there. At tt both forms leave 0.16 mV rms, and the width lands on the end of the grid, where the Gaussian is close to `1 - 4 v^2`.
+
+Not characterised yet: the clock generator's delay from clk to the master phase (so `sample_delay_ns` is the delay after the master phase), comparator offsets (0 without mismatch, the `comp_offset` bench gives them), the outputs' loads and the settling of stages 3 to 6 beyond their budget values, and the main-set mismatch (the bench runs without mismatch).
 
 ## Agreement with the transistor sine
 
-After its own figures, `tb/post/sine.py` takes the lines of the run's `run.sp` ahead of `.include cells.spice` as the corner header and the run's `cells.spice` as the netlist, runs the same characterisation, and lets the model convert the 32 inputs that `code_error_lsb` uses, held over each sampling instant, with `first_set` set to the main set of the first of them. It prints the model codes and `agree_pct`, the share of samples whose model and transistor codes differ by at most one code. The added CPU time is that of the two decks, about 50 s at tt.
+After its own figures, `tb/post/sine.py` takes the lines of the run's `run.sp` ahead of `.include cells.spice` as the corner header and the run's `cells.spice` as the netlist, runs the same characterisation, and lets the model convert the 32 inputs that `code_error_lsb` uses, with `first_set` set to the main set of the first of them. It prints the model codes and `agree_pct`, the share of samples whose model and transistor codes differ by at most one code.
 
-In one `signoff sim signoff/foupipe.toml sine --corner tt` run of the working tree before this landing (12.7 CPU-minutes in all) the model agreed within one code on all 32 samples (`agree_pct = 100`). Nine samples differed by one code.
+The bench's own instants have the measured mean lag taken off, so the model is not given those inputs. The model is given the input and its slope at the common sampling instant itself (the falling clk edge plus the mean top-plate gate delay), and it adds its whole characterised lag. The input pins are kicked as the gate falls, so the value and slope come from a straight line through the pins from 2 ns to 0.5 ns before the instant. Around its own sampling instant the model's input follows that line. The line misses the sine's curvature by at most 0.1 LSB at the peaks. The lag from the source already holds the 50 ps of the pins, so that part is counted twice, which is under 0.15 LSB at the steepest point.
+
+The post step was rerun by hand on copies of the sine run folders of a full sign-off run of commit 2e337b1, with the transistor records unchanged. The added CPU time is that of the three decks, about 130 s at both corners, of which the tracking deck takes 90 s.
+
+| figure | tt | ss_cold |
+|---|---|---|
+| `agree_pct`, model held at the lagged instant (the CI run) | 100 | 87.5 |
+| `agree_pct`, model with its characterised lag | 100 | 100 |
+| samples off by one code, with the lag | 11 | 12 |
+| bench's mean lag (`tracking_lag_ns`, from the transistor sine) | 0.32 ns | 1.83 ns |
+| `track_lag_ns`, `track_weak_ns`, `track_width` | 0.25 ns, 0.17 ns, 0.50 V | 1.37 ns, 1.08 ns, 0.22 V |
+| lag at mid-scale and at 0.4 V | 0.42, 0.30 ns | 2.45, 1.40 ns |
+| CPU time of the post step | 132 s | 130 s |
+
+At ss_cold the four samples that missed in the CI run (10, 15, 26 and 31, at mid-scale with the largest slope) are now within one code. Those at 10 and 15 match exactly, and the model reads one code low at 26 and 31.
 
 ## Results
 
-One `signoff sim signoff/foupipe.toml model --corner C` run at each corner, on the schematics of the working tree before this landing:
+With the tracking lag, one `signoff sim signoff/foupipe.toml model --corner C -j 1` run at tt and one at ss_cold on the schematics of the current working tree gave:
+
+| figure | tt | ss_cold |
+|---|---|---|
+| sndr_db (2.06 MHz) | 47.48 | 42.36 |
+| sndr_nyquist_db (19.91 MHz) | 45.38 | 26.83 |
+| dnl_lsb | 0.17 | 0.15 |
+| `track_lag_ns`, `track_weak_ns` | 0.25, 0.17 | 1.37, 1.08 |
+| `track_width`, V | 0.50 | 0.22 |
+| fit residue, uV rms | 165 | 263 |
+| CPU time of the bench, s | 145 | 143 |
+
+At ss_cold the model misses the `sndr` row (42.36 dB against at least 46) and the `sndr_nyquist` row (26.83 dB against at least 44). Both misses come from the weak zone of the input switches. The same parameters with `track_weak_ns` set to 0 gave 46.36 and 47.16 dB at ss_cold, and 47.46 and 47.50 dB at tt. The extra lag of 1.08 ns at mid-scale is 1.6 LSB of error at the steepest point of the 2.06 MHz sine and about 15 LSB at 19.91 MHz, and the distortion grows with frequency. The transistor sine bench runs at 3.75 MHz only, so no transistor run checks the model at 19.91 MHz. The lag is taken as first order in the slope, which holds while the input moves little within one lag (the product of the angular frequency and the lag is 0.3 at 19.91 MHz at ss_cold).
+
+The runs below were made without the tracking lag, on the schematics of the working tree before it was added. One `signoff sim signoff/foupipe.toml model --corner C` run at each corner gave:
 
 | figure | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
@@ -87,7 +126,7 @@ One `signoff sim signoff/foupipe.toml model --corner C` run at each corner, on t
 | sndr_nyquist_db (19.91 MHz) | 47.56 | 47.06 | 47.32 | 47.30 |
 | dnl_lsb | 0.17 | 0.15 | 0.21 | 0.21 |
 
-The other figures of the tt and ss_cold runs:
+The other figures of the tt and ss_cold runs without the lag:
 
 | figure | tt | ss_cold |
 |---|---|---|

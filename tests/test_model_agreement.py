@@ -84,7 +84,14 @@ def test_input_line_gives_value_and_slope_at_the_instant_past_its_kick(slope):
     assert slopes[0] == pytest.approx(slope, rel=1e-3)
 
 
-def test_input_line_without_a_record_before_the_instant_fails():
+def test_input_line_from_a_coarse_record():
     time = np.arange(0, 40e-9, 1e-9)
+    values, slopes = sine.input_lines(time, 0.2 - 5e6 * (time - 20e-9), np.array([20.3e-9]))
+    assert values[0] == pytest.approx(0.2 - 5e6 * 0.3e-9, abs=1e-6)
+    assert slopes[0] == pytest.approx(-5e6, rel=1e-3)
+
+
+def test_input_line_without_a_record_before_the_instant_fails():
+    time = np.arange(10e-9, 40e-9, 1e-9)
     with pytest.raises(MeasureError):
-        sine.input_lines(time, np.zeros_like(time), np.array([20e-9]))
+        sine.input_lines(time, np.zeros_like(time), np.array([11e-9]))

@@ -111,6 +111,7 @@ def run(arguments):
 # tracking lag, so it is given each input and its slope at the sampling instant
 # itself, not at the instant less the lag measured above.
 QUIET_SPAN = (2e-9, 0.5e-9)   # pins read this long before the instant, clear of its gate kick
+LINE_POINTS = 16
 
 
 def raw_instants(table, vdd, period, result):
@@ -129,12 +130,14 @@ def raw_instants(table, vdd, period, result):
 
 def input_lines(time, vin, instants):
     """Value and slope of the input at each instant, from a line through the pins just before it."""
+    # The record's steps grow to the 1 ns print step where little moves, as at ff_hot,
+    # so the pins are read on a grid of their own, between the record's points.
     values, slopes = [], []
     for instant in instants:
-        window = (time >= instant - QUIET_SPAN[0]) & (time <= instant - QUIET_SPAN[1])
-        if window.sum() < 5:
-            raise MeasureError(f"fewer than 5 input points before {instant * 1e9:.1f} ns")
-        slope, intercept = np.polyfit(time[window] - instant, vin[window], 1)
+        reads = np.linspace(instant - QUIET_SPAN[0], instant - QUIET_SPAN[1], LINE_POINTS)
+        if reads[0] < time[0] or reads[-1] > time[-1]:
+            raise MeasureError(f"the record holds no input before {instant * 1e9:.1f} ns")
+        slope, intercept = np.polyfit(reads - instant, np.interp(reads, time, vin), 1)
         values.append(intercept)
         slopes.append(slope)
     return np.array(values), np.array(slopes)

@@ -292,8 +292,11 @@ where each case stands on this netlist.
        its steady state at the end of a 1,260 ns record, the sine record is
        75 ns shorter and the analog configuration runs beside the
        converter's, and the CI run of commit 59b857b took 62.4 minutes
-       (about 480 run-minutes), within the 65-minute aim on 8 cores. On 2
-       cores it would still take about four hours, see
+       (about 480 run-minutes), within the 65-minute aim on 8 cores. The
+       CI run of commit 5069bf7, with the model, the logic, the flow and
+       their faults, took 39.9 minutes (about 280 run-minutes) on a machine
+       that ran the same benches twice as fast. On 2 cores it would take
+       about 140 minutes, past the 120-minute limit, see
        ``doc/cpu_time.md``.
      - ``doc/cpu_time.md``, with each landing.
    * - V14

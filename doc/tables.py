@@ -113,7 +113,7 @@ def table(rows, values, status):
         about = row.get("about", name)
         found = values.get(name, [])
         state = status.get(about, "not run")
-        if row.get("stretch"):
+        if row.get("stretch") and "stretch" not in state:
             state += " (stretch)"
         if not found:
             lines.append(f"| {about} | | | | {row.get('unit', '')} | {limit_text(row)} | | | {state} |")

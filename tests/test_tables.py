@@ -17,6 +17,7 @@ TABLE = """| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | least gain | at least 40 | 36.2 | dB | ff_hot | 36.2 | 43.5 | missed |
 | power | at most 6 | 4.46 | mW | tt | 4.46 | 4.46 | met on the schematic |
+| dnl | at most 0.5 | 0.2 | LSB | ss_hot | 0.1 | 0.2 | met on the schematic (stretch) |
 """
 
 
@@ -60,7 +61,13 @@ def test_samples_and_sources(tmp_path):
     lines = tables.table(ROWS, values, tables.read_status(folder / "table.md"))
     assert "| model |" in line_of(lines, "sndr")
     assert "extracted layout" in line_of(lines, "least gain")
-    assert "not run (stretch)" in line_of(lines, "dnl")
+    assert line_of(lines, "dnl").endswith("| | | met on the schematic (stretch) |")
+
+
+def test_stretch_is_said_once(tmp_path):
+    folder = spec_folder(tmp_path, ["dnl,ss_hot,0.2,LSB,schematic"])
+    lines = tables.table(ROWS, tables.read_values(folder / "values.csv"), tables.read_status(folder / "table.md"))
+    assert line_of(lines, "dnl").count("stretch") == 1
 
 
 @pytest.mark.parametrize("line", ["gain,tt,forty,dB,schematic", "gain,tt,40,dB", "gain,the corner,40,dB,schematic"])

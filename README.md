@@ -34,27 +34,33 @@ The technique follows J. Li and U.-K. Moon, "A 1.8-V 67-mW 10-bit 100-MS/s Pipel
 
 ## Results
 
-All figures come from one `.ci/run` on a clean clone of commit 59b857b (21 December 2026), which ran `signoff run` on `signoff/foupipe.toml` (SIGNOFF OPEN) and `signoff/mdac_cds.toml` (SIGNOFF PASS). The rows of `signoff/foupipe.toml` ran on schematics with estimated wire loads. The stage-1 MDAC is drawn, but only its own residue row in `signoff/mdac_cds.toml` comes from its extracted layout (see Layout below).
+All figures come from one `.ci/run` on a clean clone of commit 5069bf7 (22 December 2026), which ran `signoff run` on `signoff/foupipe.toml` (SIGNOFF OPEN) and `signoff/mdac_cds.toml` (SIGNOFF PASS). The transistor rows of `signoff/foupipe.toml` ran on schematics with estimated wire loads. The SNDR and DNL rows come from the real-number model, with parameters fitted to block simulations at the same corner. The stage-1 MDAC is drawn, but only its own residue row in `signoff/mdac_cds.toml` comes from its extracted layout (see Layout below). `doc/datasheet.md` has the same run as a datasheet.
 
 | figure | limit | result | corner | status |
 |---|---|---|---|---|
 | stage-1 residue gain error | at most 0.4% | 1.23% (0.37% tt, 0.33% ss_hot, 1.13% ff_hot) | ss_cold | missed, pending |
-| stage-1 offset after CDS, 30 samples | at most 3 mV | 2.05 mV (main sets differ by up to 1.35 mV) | tt | met on the schematic |
+| stage-1 offset after CDS, 30 samples | at most 3 mV | 2.05 mV | tt | met on the schematic |
 | comparator threshold error, 30 samples | at most 50 mV | 17.75 mV | tt | met |
 | comparator threshold error without mismatch (project row) | at most 10 mV | 0.75 mV | ss_hot | met |
 | sine code error after gain and offset fit | at most 2 LSB | 1 LSB | tt | met |
 | sine code error at every corner | at most 3 LSB | 2 LSB (1 tt, 1 ss_hot, 1 ff_hot) | ss_cold | met |
+| model and transistor codes within 1 LSB | at least 95% | 100% at every corner | | met |
 | stage outputs in the sine (project rows) | 0.27 to 0.83 V | 0.330 to 0.797 V | ss_cold, ff_hot | met |
-| power at 40 MS/s | at most 6 mW | 4.46 mW | tt | met |
+| power at 40 MS/s | at most 6 mW | 4.46 mW, 4.71 mW with the logic from the flow | tt | met |
 | wake time after power-down release | at most 1 us | 431 ns (381 tt, 381 ss_hot, 256 ff_hot) | ss_cold | met |
-| analog power-down current | at most 20 uA | 9.40 uA | ff_hot | met |
+| codes flagged valid more than 1 LSB off (project row) | 0 | 0 at every corner | | met |
+| analog power-down current | at most 20 uA | 9.42 uA | ff_hot | met |
 | amplifier gain over 0.27 to 0.83 V (project row) | at least 40 dB | 36.2 dB (39.8 tt, 43.5 ss_cold, 37.3 ss_hot) | ff_hot | missed, pending |
 | amplifier phase margin, least of all loops | at least 60 deg | 23.2 deg (71.4 tt, 59.1 ss_hot, 81.0 ff_hot) | ss_cold | missed, pending |
 | bias start-up after release and supply ramp | at most 500 ns | 315 ns | ss_cold | met |
+| SNDR, -1 dBFS, 2 MHz, model | at least 46 dB | 42.4 dB (47.5 tt, 46.9 ss_hot, 47.2 ff_hot) | ss_cold | missed, pending |
+| SNDR near Nyquist, model (stretch) | at least 44 dB | 26.8 dB (45.4 tt, 37.4 ss_hot, 47.3 ff_hot) | ss_cold | missed |
+| DNL, model (stretch) | at most 0.5 LSB | 0.21 LSB | ss_hot | met |
+| logic bench failures, unknown outputs after reset | 0 | 0 and 0 | | met |
+| flow: route violations, setup and hold slack | 0, at least 0 | 0, 7.07 ns, 0.093 ns | slow and fast | met |
 | stage-1 main residue error, extracted layout (`mdac_cds` row) | at most 8 mV | 4.99 mV (4.55 tt, 4.66 ff_hot) | ss_cold | met |
-| model rows, logic bench, flow | | not built | | pending |
 
-The planted comparator fault (threshold capacitor ratio halved) and the planted layout fault (a Cf unit wired into Cs) were both caught in that run.
+The SNDR rows miss at ss_cold because the model carries the tracking lag of the input and top-plate switches, which grows from 1.4 to 2.4 ns towards mid-scale there, as the transistor sine at ss_cold shows at its zero crossings (`doc/model.md`). The planted comparator fault (threshold capacitor ratio halved), the planted logic fault (stage 3 one cycle early) and the planted layout fault (a Cf unit wired into Cs) were caught in that run. The planted C1 fault lowers the model's SNDR at every corner, but signoff cannot judge it while the SNDR row fails at ss_cold, so it stands in `signoff/pending`.
 
 Stages 3 to 6 sample their Cs differentially (float sampling), so their common-mode gain is one, their reference switches wait until both comparators of the stage have decided, and their output common mode stays within 5 mV of their input's at every corner (`make stage-check`, see `doc/failures/mdac_common_mode_gain.md`). Stages 1 and 2 keep Cs on the Cf top for now, see `doc/failures/mdac_cds_float_sampling.md`, so a full-scale ramp still takes stage 2 to 0.222 V at ss_cold (`doc/ramp_peaks.md`). The plan behind these changes and its review are in `doc/stage_plan.md` and `doc/design_review.rst`.
 
@@ -62,7 +68,7 @@ The sine bench evaluates the ideal quantizer at one instant for both main sets, 
 
 ![Codes of the 32-sample sine at tt against the ideal quantizer](doc/sine_tt.png)
 
-The picture is written by `tb/plot_sine.py` from the tt sine run of that CI run.
+The picture is written by `tb/plot_sine.py` (`make datasheet`) from the tt sine run of that CI run.
 
 ## Use
 
@@ -82,6 +88,7 @@ make test            # unit tests, then signoff run on every configuration in si
 | `make stage-check CORNER=...` | stage 3 loaded by stage 4: gain error and common-mode shift | `doc/failures/mdac_common_mode_gain.md` |
 | `make wake-valid CORNER=...` | the wake bench with 200 ns of power-down; codes flagged valid that are off | `doc/logic.md` |
 | `make flow` | the logic through the stock OpenROAD flow, in build/flow | `doc/flow.md` |
+| `make datasheet RUN="..."` | the specification table and pictures of `doc/datasheet.md` from the sign-off run in build/signoff/foupipe | `doc/datasheet.md` |
 | `make crossings` | each block's shortest bench at the corner crossings, the comparator at input common modes of 0.45 to 0.65 V, the clock generator's margins | `doc/crossings.md` |
 
 ## Layout
@@ -90,7 +97,7 @@ make test            # unit tests, then signoff run on every configuration in si
 
 ![Layout of mdac_cds](doc/mdac_cds_layout.png)
 
-Without mismatch the extracted core gives the stage-1 residue an offset of 3.28 mV at tt, because its p and n halves are not yet mirror images, so `signoff/foupipe.toml` still simulates the schematic of `mdac_cds` with its estimated wire loads, and every figure in the results above comes from schematics (see `doc/failures/mdac_cds_extracted_offset.md`).
+Without mismatch the extracted core gives the stage-1 residue an offset of 3.28 mV at tt, because its p and n halves are not yet mirror images, so `signoff/foupipe.toml` still simulates the schematic of `mdac_cds` with its estimated wire loads, and every transistor figure in the results above comes from schematics (see `doc/failures/mdac_cds_extracted_offset.md`).
 
 The project needs ngspice 45 with XSPICE and d_cosim, Icarus Verilog, Python 3 with NumPy (pytest and matplotlib are installed by `.ci/run` and `make sine`), the IHP SG13G2 PDK under `$PDK_ROOT`, OpenROAD-flow-scripts under `$FLOW_HOME` with OpenROAD and Yosys, Magic, netgen and KLayout for the drawn core, and `signoff`, the sign-off tool of this design flow (`signoff help`). `signoff run signoff/foupipe.toml` judges every row of the specification. Only a run that ends with SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed, with its reason, in `signoff/pending`.
 
@@ -103,7 +110,7 @@ The project needs ngspice 45 with XSPICE and d_cosim, Icarus Verilog, Python 3 w
 | layout/ | the Magic script that draws `mdac_cds` |
 | tb/ | ngspice benches, their post scripts in tb/post, the d_cosim wrapper in tb/cosim, the Icarus logic bench and reset test in tb/logic |
 | signoff/ | the locked limits, the converter's configuration, the analog configuration of `mdac_cds` and the pending list |
-| doc/ | the design review table, design notes and failure notes |
+| doc/ | the datasheet, the design review table, design notes and failure notes |
 | model/ | the real-number model, its characterisation decks and its bench script |
 | flow/ | the OpenROAD flow configuration of the logic and its report reader |
 | tests/ | unit tests of the measurement code; tests/cases for inputs written here, tests/fixtures for inputs from elsewhere, tests/faults for planted faults |

@@ -192,3 +192,23 @@ The `.ci/run` on a clean clone of commit 59b857b, with an empty HOME and nothing
 | mdac_cds_residue (extracted) | 20 min for three corners | 3 corners | about 1 min | about 4 min | about 12 min |
 
 That is about 480 run-minutes, against about 560 in the CI run of commit e2812a6. The wake runs took 28 to 33 minutes against 42 to 51 minutes, and the sine runs 28 to 35 minutes against 31 to 37 minutes. The sine and wake runs start together about 24 minutes in and end between 52 and 58 minutes, and the loop runs that follow them end the sign-off at about 61 minutes. The 65-minute aim is met on this machine. Every bench except mdac1_gain and loop is still over its line of the ledger, and on a machine with 2 cores the same 480 run-minutes would take about four hours, past the 120-minute limit.
+
+## CI run of commit 5069bf7
+
+The `.ci/run` on a clean clone of commit 5069bf7, with an empty HOME and nothing else running on the 8 cores, took 2,394 s (39.9 minutes). The sign-off of `signoff/foupipe.toml` took 1,990 s for its rows and 363 s for its three planted faults, and `signoff/mdac_cds.toml` ran beside it (SIGNOFF PASS, about 2.5 minutes). The machine ran the same benches about twice as fast as in the CI run of commit 59b857b: the mdac1_gain runs took 10 to 11 minutes against 19 to 21, with netlists that were not changed. The times below are the spans from each run's netlist to its last file, with eight runs sharing the cores.
+
+| bench | plan's budget per run | runs | start | end | one run | all runs |
+|---|---|---|---|---|---|---|
+| mdac1_gain | 20 min | 4 corners | 0.0 min | 11.1 min | 10.1 to 11.1 min | 42 min |
+| mdac1_offset | 1.5 min | 30 samples at tt | 0.0 min | 10.7 min | 1.1 to 2.1 min | 41 min |
+| comp_offset | 1.1 min | 30 samples at tt and 4 corners | 9.6 min | 32.8 min | 0.4 to 0.5 min | 15 min |
+| sine, with the model agreement | 20 min | 4 corners | 11.8 min | 32.2 min | 17.7 to 20.3 min | 75 min |
+| wake | 25 min | 4 corners | 12.0 min | 29.2 min | 15.3 to 17.1 min | 65 min |
+| loop | 6 min | 4 corners | 27.7 min | 32.5 min | 3.0 to 3.6 min | 13 min |
+| model, characterisation included | 10 min | 4 corners | 30.3 min | 33.2 min | 2.5 to 2.7 min | 10 min |
+| flow | 15 min with logic | once | 31.3 min | 32.3 min | 1.0 min | 1 min |
+| logic | | once | 31.3 min | 31.3 min | under 0.1 min | under 0.1 min |
+| bias_start, amp_window | | 4 corners each | 29.7 min | 32.3 min | under 0.2 min | 0.7 min |
+| faults: comparator ratio, C1 on the model, stage-3 delay | 50 min | | 33.2 min | 39.2 min | | about 13 min |
+
+The rows took about 263 run-minutes and the faults about 13. The model agreement adds about 2.5 minutes of block characterisation to each sine run, and the model bench's own runs report 147 to 161 s of CPU time. The wake deck now limits its time step to 0.5 ns (see `doc/failures/wake_ff_hot_timestep.md`), and its runs took 15 to 17 minutes against 28 to 33 minutes in the CI run of commit 59b857b, which is the machine's speed-up and no slower. The 65-minute aim is met on this machine. A machine with 2 cores would need about 140 minutes for the same 280 run-minutes, past the 120-minute limit, and twice that at the machine speed of the earlier CI runs.

@@ -69,7 +69,8 @@ def test_first_set_picks_the_main_set_of_the_first_sample(binary, tmp_path, firs
 
 
 def test_agreement_without_the_run_deck_fails_in_the_post_script(tmp_path):
-    result = {"vin": np.zeros(32), "codes": np.full(32, 128), "owners": np.zeros(32, dtype=int)}
+    result = {"vin": np.zeros(32), "codes": np.full(32, 128), "owners": np.zeros(32, dtype=int),
+              "instants": np.arange(32) * 25e-9}
     with pytest.raises(MeasureError, match="model agreement"):
         sine.agreement(tmp_path, result)
 

@@ -72,7 +72,8 @@ def measure(table, vdd, period):
         raise MeasureError("the record does not cover the conversion window")
     current = np.trapezoid(table["idda"][window] + table["iddd"][window], time[window]) / (stop - start)
     return {"vin": vin, "codes": codes, "ideal": conversion.ideal_code(vin), "error": error, "gain": gain,
-            "offset": offset, "lag": lag, "delay": delay, "skew": skew, "owners": owners, "power_mw": abs(current) * vdd * 1e3,
+            "offset": offset, "lag": lag, "delay": delay, "skew": skew, "owners": owners, "instants": edges + delay,
+            "power_mw": abs(current) * vdd * 1e3,
             "peaks": ramp_peaks.stage_peaks(settled), "common_modes": ramp_peaks.stage_common_modes(settled)}
 
 
@@ -114,20 +115,6 @@ QUIET_SPAN = (2e-9, 0.5e-9)   # pins read this long before the instant, clear of
 LINE_POINTS = 16
 
 
-def raw_instants(table, vdd, period, result):
-    """The common sampling instants of the 32 samples, before the lag is taken off."""
-    time = table["time"]
-    gates, _ = conversion.sampling_instants(time, [table["top_a"], table["top_b"]], vdd)
-    falls = crossings(time, table["clock"], vdd / 2, rising=False)
-    gates = gates[gates > falls[0]]
-    edges, delays = clock_delays(falls, gates, period)
-    available = conversion.code_reads(time, table["clock"], vdd, edges + delays.mean()).size
-    instants = edges[available - SAMPLES:available] + result["delay"]
-    if not np.allclose(sample(time, table["vin"], instants - result["lag"]), result["vin"], atol=1e-6, rtol=0):
-        raise MeasureError("the instants do not give the inputs of the code error")
-    return instants
-
-
 def input_lines(time, vin, instants):
     """Value and slope of the input at each instant, from a line through the pins just before it."""
     # The record's steps grow to the 1 ns print step where little moves, as at ff_hot,
@@ -146,8 +133,7 @@ def input_lines(time, vin, instants):
 def agreement(folder, result):
     try:
         table = read_table(Path(folder) / "sine.txt", COLUMNS)
-        instants = raw_instants(table, conversion.supply(), 25e-9, result)
-        vin, slope = input_lines(table["time"], table["vin"], instants)
+        vin, slope = input_lines(table["time"], table["vin"], result["instants"])
         share, model_codes = characterise.agreement(folder, vin, slope, result["codes"], int(result["owners"][0]))
     except (ModelError, MeasureError) as error:
         raise MeasureError(f"model agreement: {error}") from None

@@ -175,6 +175,24 @@ def test_script_prints_figures(tmp_path, monkeypatch, capsys):
     assert (tmp_path / "codes.csv").read_text().count("\n") == 33
 
 
+def test_codes_alone_print_no_agreement(tmp_path, monkeypatch, capsys):
+    write_table(tmp_path / "sine.txt", record(0.5e-9))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    sine.run_chosen(["codes", str(tmp_path)])
+    printed = capsys.readouterr().out
+    assert "code_error_lsb = 0\n" in printed
+    assert "agree_pct" not in printed
+
+
+def test_agreement_is_asked_for_by_default(tmp_path, monkeypatch):
+    write_table(tmp_path / "sine.txt", record(0.5e-9))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
+    with pytest.raises(MeasureError, match="model agreement"):
+        sine.run_chosen([str(tmp_path)])
+
+
 def test_missing_supply_fails(tmp_path, monkeypatch):
     write_table(tmp_path / "sine.txt", record(0.5e-9))
     monkeypatch.delenv("SIGNOFF_VDD", raising=False)

@@ -147,5 +147,14 @@ def run_with_agreement(arguments):
     emit("agree_pct", agreement(folder, result))
 
 
+def run_chosen(arguments):
+    """The figures of the record, and the model agreement unless the first argument is "codes"."""
+    # The model reads its capacitors from the set subcircuits of the schematic, which an
+    # extracted netlist flattens away, so a run on the drawn core asks for the codes alone.
+    if arguments[:1] == ["codes"]:
+        return run(arguments[1:])
+    return run_with_agreement(arguments)
+
+
 if __name__ == "__main__":
-    main(run_with_agreement)
+    main(run_chosen)

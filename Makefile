@@ -4,7 +4,7 @@ LONGEST := signoff/foupipe.toml
 VVP := build/rtl/foupipe_cosim.vvp
 RTL := rtl/foupipe_align.sv tb/cosim/foupipe_cosim.sv
 
-.PHONY: all tools rtl sine bench flow datasheet ramp-peaks mdac1-predictive-cut wake-valid stage-check crossings layout unit test clean
+.PHONY: all tools rtl sine bench flow datasheet ramp-peaks mdac1-predictive-cut wake-valid stage-check crossings layout picture unit test clean
 
 all: rtl
 
@@ -57,12 +57,13 @@ stage-check:
 
 # CROSSINGS
 # Each block's shortest bench, once, at the corners that the locked set leaves out, then the
-# comparator's input common mode at ss_cold and the clock generator at the locked corners.
+# comparator's input common mode at ss_cold, and the clock generator and the master-switch
+# booster at the locked corners.
 # A failed run does not stop the others, and the target fails at the end. The CPU time of
 # every run is appended to build/crossings/cpu.txt.
 CROSSING_CORNERS := ff_hot_low ss_cold_high ss_cold_bcs ss_hot_bcs ff_hot_wcs
-CROSSING_BENCHES := comp_offset amp_window loop bias_start clockgen_check clockgen_release clockgen_boundary
-CLOCK_BENCHES := clockgen_check clockgen_release clockgen_boundary
+CROSSING_BENCHES := comp_offset amp_window loop bias_start clockgen_check clockgen_release clockgen_boundary boost_stress
+LOCKED_BENCHES := clockgen_check clockgen_release clockgen_boundary boost_stress
 COMMON_MODES := 0.45 0.55 0.65
 LOCKED_CORNERS := tt ss_cold ss_hot ff_hot
 CROSSING_SIM = /usr/bin/time -a -o build/crossings/cpu.txt -f "$$bench $$corner $$at %U s" \
@@ -78,7 +79,7 @@ crossings:
 	bench=comp_common; corner=ss_cold; for common in $(COMMON_MODES); do at=common=$$common; \
 	  $(CROSSING_SIM) --at $$at --out build/crossings/$$bench/$$corner/$$common || status=1; \
 	done; \
-	at=; for corner in $(LOCKED_CORNERS); do for bench in $(CLOCK_BENCHES); do \
+	at=; for corner in $(LOCKED_CORNERS); do for bench in $(LOCKED_BENCHES); do \
 	  $(CROSSING_SIM) --out build/crossings/$$bench/$$corner || status=1; \
 	done; done; \
 	exit $$status
@@ -94,6 +95,10 @@ layout:
 	test -s build/layout/mdac_cds.gds
 	sed '/^\* WIRE LOADS/,/^\.ends/{/^XCW/d}' ip/mdac_cds.sp > build/layout/mdac_cds.sp
 	! grep -q cparasitic build/layout/mdac_cds.sp
+
+# The picture of the layout in doc/, drawn with the kit's layer colours.
+picture: layout
+	klayout -zz -rd gds=build/layout/mdac_cds.gds -rd png=doc/mdac_cds_layout.png -r layout/picture.py
 
 # DATASHEET
 # The specification table and the pictures of doc/datasheet.md, from the sign-off run left in

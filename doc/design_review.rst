@@ -437,10 +437,15 @@ from schematics with estimated wire loads.
        3 mV that the mismatch run allows. The p and n halves are not mirror
        images, so twin nodes see couplings that differ by up to 1.7 fF.
      - serious
-     - Not fixed. Averaging each coupling with its twin's takes the offset
-       to 0.001 mV. A mirrored layout gives 0.43 mV but misses the residue
-       row through its longer amplify lines, so ``signoff/foupipe.toml``
-       keeps the schematic, see
-       ``doc/failures/mdac_cds_extracted_offset.md``.
-     - ``mdac_cds_layout`` in ``signoff/pending``; the scratch run with a
-       layout key recorded in that note.
+     - The layout of the boosters keeps the phase risers off one half's
+       top-plate switches and C1 off set B's top plates. A scratch run with
+       a layout key gave 0.35 mV without mismatch and 1.98 mV over 30
+       samples, see ``doc/failures/sine_drawn_tracking.md``.
+     - ``mdac_cds_layout`` in ``signoff/pending``: the converter's rows
+       still run the schematic.
+   * - L4
+     - The extracted core coded the sine 4 LSB off at ss_cold: its wiring
+       made the master and input gates lag up to 3.5 ns near mid-scale.
+     - serious
+     - Bootstrapped master NMOS, input switches doubled: 2 LSB.
+     - ``signoff/foupipe_drawn.toml``.

@@ -7,14 +7,14 @@ xclock clk pd p1 p1e p2 p2e p1a p1b vddd vss clockgen
 * STAGE 1
 * Sets sample through the master switch on p1e. Main set A samples on p1a and
 * amplifies on p1b, set B the other way round.
-xstage1 vinp vinn s1sp s1sn s1p s1n hi1 hi1b lo1 lo1b p1e p1 p1 p2 p1a p1a p1b p1b p1b p1a
+xstage1 vinp vinn s1sp s1sn s1p s1n hi1 hi1b lo1 lo1b p1e vddd p1 p1 p2 p1a p1a p1b p1b p1b p1a
 + vrefp vrefn vx vbp vbpc vbnc vdda vddd vss mdac_cds
 xcomp1h s1sp s1sn vrefp vrefn vrefn vrefn p1 p1 p2 hi1 hi1b done1h vdda vddd vss comparator
 xcomp1l s1sp s1sn vrefn vrefp vrefn vrefn p1 p1 p2 lo1 lo1b done1l vdda vddd vss comparator
 
 * STAGE 2
-* Phases swapped against stage 1. The master switch stays on and set B idles.
-xstage2 s1p s1n s2sp s2sn s2p s2n hi2 hi2b lo2 lo2b vddd p2 p2e p1 p1 p1e p2 vss vss vss
+* Phases swapped against stage 1. The master switch stays on, its boosters off, and set B idles.
+xstage2 s1p s1n s2sp s2sn s2p s2n hi2 hi2b lo2 lo2b vddd vss p2 p2e p1 p1 p1e p2 vss vss vss
 + vrefp vrefn vx vbp vbpc vbnc vdda vddd vss mdac_cds
 xcomp2h s1p s1n vrefp vrefn vrefn vrefn p2 p2e p1 hi2 hi2b done2h vdda vddd vss comparator
 xcomp2l s1p s1n vrefn vrefp vrefn vrefn p2 p2e p1 lo2 lo2b done2l vdda vddd vss comparator

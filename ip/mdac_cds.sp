@@ -1,3 +1,20 @@
+.subckt master_boost on on_b vin gate vddd vss
+* The capacitor is charged to vddd while the switch is off and stacked on the input while it is
+* on, so the gate sits a fixed drive above the channel over the whole input range.
+XCB bottom top bottom vss sg13_lv_nmos w=20u l=2u ng=4 $ inversion capacitor, about 4 times the gate load with its wiring
+XMT top gate vddd top sg13_lv_pmos w=2u l=0.13u ng=1 $ recharges the capacitor while off; well on the boosted plate
+XMB0 bottom on_b vss vss sg13_lv_nmos w=4u l=0.13u ng=1 $ pulls the plates down ahead of the gate pull-down at turn-off
+XMB1 vin gate bottom vss sg13_lv_nmos w=2u l=0.13u ng=1 $ stacks the capacitor on the input once the gate is up
+XMB2 vin on bottom vss sg13_lv_nmos w=1u l=0.13u ng=1 $ holds the bottom plate at the start of turn-on, before XMB1 conducts
+XMXP x on vddd vddd sg13_lv_pmos w=1u l=0.13u ng=1
+XMX1 x on bottom vss sg13_lv_nmos w=1u l=0.13u ng=1
+XMX2 x gate bottom vss sg13_lv_nmos w=1u l=0.13u ng=1
+XMP top x gate top sg13_lv_pmos w=4u l=0.13u ng=1 $ passes the boosted plate to the gate in under 100 ps
+XMG1 gate vddd mid vss sg13_lv_nmos w=4u l=0.13u ng=1 $ cascode, so the pull-down never sees the boosted gate
+XMG0 mid on_b vss vss sg13_lv_nmos w=1u l=0.3u ng=1 $ slow, so the gate has come down with the plates before the cascode conducts
+XMG2 mid on_b vddd vddd sg13_lv_pmos w=0.5u l=0.13u ng=1 $ holds mid at vddd while the gate is boosted, so the cascode sees no more than the input
+.ends
+
 .subckt mdac_set vsp vsn top_p top_n bots_p bots_n voutp voutn sum_p sum_n sample sample_bar
 + early early_bar amplify amplify_bar feedback feedback_bar hi hib lo lob vrefp vrefn vx vdda vddd vss
 
@@ -14,14 +31,14 @@ XCSN1 top_n bots_n cap_cmim w=7.05u l=7.05u
 XCSN2 top_n bots_n cap_cmim w=7.05u l=7.05u
 
 * INPUT SWITCHES
-XSIFPN vsp sample botf_p vss sg13_lv_nmos w=6u l=0.13u ng=1 $ 150 fF settles in 0.6 ns in the weak zone at ss_cold
-XSIFPP vsp sample_bar botf_p vdda sg13_lv_pmos w=12u l=0.13u ng=2 $ twice the NMOS for the 0.8 V end
-XSISPN vsp sample bots_p vss sg13_lv_nmos w=6u l=0.13u ng=1
-XSISPP vsp sample_bar bots_p vdda sg13_lv_pmos w=12u l=0.13u ng=2
-XSIFNN vsn sample botf_n vss sg13_lv_nmos w=6u l=0.13u ng=1
-XSIFNP vsn sample_bar botf_n vdda sg13_lv_pmos w=12u l=0.13u ng=2
-XSISNN vsn sample bots_n vss sg13_lv_nmos w=6u l=0.13u ng=1
-XSISNP vsn sample_bar bots_n vdda sg13_lv_pmos w=12u l=0.13u ng=2
+XSIFPN vsp sample botf_p vss sg13_lv_nmos w=12u l=0.13u ng=2 $ its resistance in the weak zone sets the level-dependent lag across Cs at ss_cold
+XSIFPP vsp sample_bar botf_p vdda sg13_lv_pmos w=24u l=0.13u ng=4 $ twice the NMOS for the 0.8 V end
+XSISPN vsp sample bots_p vss sg13_lv_nmos w=12u l=0.13u ng=2
+XSISPP vsp sample_bar bots_p vdda sg13_lv_pmos w=24u l=0.13u ng=4
+XSIFNN vsn sample botf_n vss sg13_lv_nmos w=12u l=0.13u ng=2
+XSIFNP vsn sample_bar botf_n vdda sg13_lv_pmos w=24u l=0.13u ng=4
+XSISNN vsn sample bots_n vss sg13_lv_nmos w=12u l=0.13u ng=2
+XSISNP vsn sample_bar bots_n vdda sg13_lv_pmos w=24u l=0.13u ng=4
 
 * TOP-PLATE SWITCHES
 XSTPN top_p early vx vss sg13_lv_nmos w=8u l=0.13u ng=2 $ 2.4 kOhm at vx at ss_cold, so Cs and Cf track within 1 ns; its charge is common mode
@@ -71,7 +88,7 @@ XGZIN zero zero_bar vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 XGZIP zero zero_bar vddd vddd sg13_lv_pmos w=2u l=0.13u ng=1
 .ends
 
-.subckt mdac_cds vinp vinn vsp vsn voutp voutn hi hib lo lob master sample_pred early_pred amplify_pred
+.subckt mdac_cds vinp vinn vsp vsn voutp voutn hi hib lo lob master boost sample_pred early_pred amplify_pred
 + sample_a early_a amplify_a sample_b early_b amplify_b vrefp vrefn vx vbp vbpc vbnc vdda vddd vss
 
 * AMPLIFIERS
@@ -108,8 +125,8 @@ XB2AN1 sample_pred_bar sample_pred vss vss sg13_lv_nmos w=1u l=0.13u ng=1 $ smal
 XB2AN2 sample_pred_bar early_pred_buf vss vss sg13_lv_nmos w=1u l=0.13u ng=1 $ parallel pull-down
 XB2AP1 sample_pred_bar_stack sample_pred vddd vddd sg13_lv_pmos w=4u l=0.13u ng=1 $ series pull-up, four times the NMOS
 XB2AP2 sample_pred_bar early_pred_buf sample_pred_bar_stack vddd sg13_lv_pmos w=4u l=0.13u ng=1 $ series pull-up, four times the NMOS
-XB2BN sample_pred_buf sample_pred_bar vss vss sg13_lv_nmos w=2u l=0.13u ng=1 $ drives four input switches in about 100 ps
-XB2BP sample_pred_buf sample_pred_bar vddd vddd sg13_lv_pmos w=4u l=0.13u ng=1 $ twice the NMOS for equal edges
+XB2BN sample_pred_buf sample_pred_bar vss vss sg13_lv_nmos w=4u l=0.13u ng=1 $ drives four input switches in about 100 ps
+XB2BP sample_pred_buf sample_pred_bar vddd vddd sg13_lv_pmos w=8u l=0.13u ng=1 $ twice the NMOS for equal edges
 XB3AN amplify_pred_bar amplify_pred vss vss sg13_lv_nmos w=1u l=0.13u ng=1 $ small load on the phase line
 XB3AP amplify_pred_bar amplify_pred vddd vddd sg13_lv_pmos w=2u l=0.13u ng=1 $ twice the NMOS for equal edges
 XB3BN amplify_pred_buf amplify_pred_bar vss vss sg13_lv_nmos w=2u l=0.13u ng=1 $ drives the loop switches of both halves
@@ -124,8 +141,8 @@ XB5AN1 sample_a_bar sample_a vss vss sg13_lv_nmos w=1u l=0.13u ng=1 $ small load
 XB5AN2 sample_a_bar early_a_buf vss vss sg13_lv_nmos w=1u l=0.13u ng=1 $ parallel pull-down
 XB5AP1 sample_a_bar_stack sample_a vddd vddd sg13_lv_pmos w=4u l=0.13u ng=1 $ series pull-up, four times the NMOS
 XB5AP2 sample_a_bar early_a_buf sample_a_bar_stack vddd sg13_lv_pmos w=4u l=0.13u ng=1 $ series pull-up, four times the NMOS
-XB5BN sample_a_buf sample_a_bar vss vss sg13_lv_nmos w=2u l=0.13u ng=1 $ drives four input switches in about 100 ps
-XB5BP sample_a_buf sample_a_bar vddd vddd sg13_lv_pmos w=4u l=0.13u ng=1 $ twice the NMOS for equal edges
+XB5BN sample_a_buf sample_a_bar vss vss sg13_lv_nmos w=4u l=0.13u ng=1 $ drives four input switches in about 100 ps
+XB5BP sample_a_buf sample_a_bar vddd vddd sg13_lv_pmos w=8u l=0.13u ng=1 $ twice the NMOS for equal edges
 XB6AN amplify_a_bar amplify_a vss vss sg13_lv_nmos w=1u l=0.13u ng=1 $ small load on the phase line
 XB6AP amplify_a_bar amplify_a vddd vddd sg13_lv_pmos w=2u l=0.13u ng=1 $ twice the NMOS for equal edges
 XB6BN amplify_a_buf amplify_a_bar vss vss sg13_lv_nmos w=2u l=0.13u ng=1 $ drives the loop switches of both halves
@@ -140,8 +157,8 @@ XB8AN1 sample_b_bar sample_b vss vss sg13_lv_nmos w=1u l=0.13u ng=1 $ small load
 XB8AN2 sample_b_bar early_b_buf vss vss sg13_lv_nmos w=1u l=0.13u ng=1 $ parallel pull-down
 XB8AP1 sample_b_bar_stack sample_b vddd vddd sg13_lv_pmos w=4u l=0.13u ng=1 $ series pull-up, four times the NMOS
 XB8AP2 sample_b_bar early_b_buf sample_b_bar_stack vddd sg13_lv_pmos w=4u l=0.13u ng=1 $ series pull-up, four times the NMOS
-XB8BN sample_b_buf sample_b_bar vss vss sg13_lv_nmos w=2u l=0.13u ng=1 $ drives four input switches in about 100 ps
-XB8BP sample_b_buf sample_b_bar vddd vddd sg13_lv_pmos w=4u l=0.13u ng=1 $ twice the NMOS for equal edges
+XB8BN sample_b_buf sample_b_bar vss vss sg13_lv_nmos w=4u l=0.13u ng=1 $ drives four input switches in about 100 ps
+XB8BP sample_b_buf sample_b_bar vddd vddd sg13_lv_pmos w=8u l=0.13u ng=1 $ twice the NMOS for equal edges
 XB9AN amplify_b_bar amplify_b vss vss sg13_lv_nmos w=1u l=0.13u ng=1 $ small load on the phase line
 XB9AP amplify_b_bar amplify_b vddd vddd sg13_lv_pmos w=2u l=0.13u ng=1 $ twice the NMOS for equal edges
 XB9BN amplify_b_buf amplify_b_bar vss vss sg13_lv_nmos w=2u l=0.13u ng=1 $ drives the loop switches of both halves
@@ -156,10 +173,25 @@ XB10BN amplify_pred_late amplify_pred_late_bar vss vss sg13_lv_nmos w=2u l=0.13u
 XB10BP amplify_pred_late amplify_pred_late_bar vddd vddd sg13_lv_pmos w=4u l=0.13u ng=1 $ twice the NMOS for equal edges
 
 * MASTER SWITCHES
+* Each half has a transmission gate and, in parallel, an NMOS whose gate is bootstrapped on the
+* input while boost is high. The gate then sits a fixed drive above the channel, so the held
+* nodes lag the input by the same 0.1 ns at every level at ss_cold, where the transmission gate
+* alone lags three times as much near mid-scale as near the ends. Stage 2 samples settled
+* residues and ties boost low, so its boosters never hang their capacitors on stage 1.
 XSMPN vinp mgate vsp vss sg13_lv_nmos w=24u l=0.13u ng=4 $ 1 kOhm at 0.6 V at ss_cold into about 0.7 pF
 XSMPP vinp mgate_b vsp vdda sg13_lv_pmos w=48u l=0.13u ng=8 $ twice the NMOS for the 0.8 V end
 XSMNN vinn mgate vsn vss sg13_lv_nmos w=24u l=0.13u ng=4 $ same as the p half
 XSMNP vinn mgate_b vsn vdda sg13_lv_pmos w=48u l=0.13u ng=8 $ same as the p half
+XSMPB vinp mboost_p vsp vss sg13_lv_nmos w=24u l=0.13u ng=4 $ under 100 Ohm with its gate boosted
+XSMNB vinn mboost_n vsn vss sg13_lv_nmos w=24u l=0.13u ng=4 $ same as the p half
+XBM7P1 boost_on_b mgate vddd vddd sg13_lv_pmos w=2u l=0.13u ng=1 $ drives the gates of both boosters
+XBM7P2 boost_on_b boost vddd vddd sg13_lv_pmos w=2u l=0.13u ng=1
+XBM7N1 boost_on_b mgate boost_on_b_stack vss sg13_lv_nmos w=3u l=0.13u ng=1 $ stack of 2, widened to match
+XBM7N2 boost_on_b_stack boost vss vss sg13_lv_nmos w=3u l=0.13u ng=1
+XBM8N boost_on boost_on_b vss vss sg13_lv_nmos w=2u l=0.13u ng=1
+XBM8P boost_on boost_on_b vddd vddd sg13_lv_pmos w=4u l=0.13u ng=1 $ twice the NMOS for equal edges
+XBOOSTP boost_on boost_on_b vinp mboost_p vddd vss master_boost
+XBOOSTN boost_on boost_on_b vinn mboost_n vddd vss master_boost
 
 * CAPACITOR SETS
 * The predictive set sums straight into the amplifier input and the main sets through C1. The
@@ -222,4 +254,6 @@ XCW34 early_b_buf vss cparasitic c=8f
 XCW35 early_b_bar vss cparasitic c=8f
 XCW36 amplify_b_buf vss cparasitic c=8f
 XCW37 amplify_b_bar vss cparasitic c=8f
+XCW38 mboost_p vss cparasitic c=10f
+XCW39 mboost_n vss cparasitic c=10f
 .ends

@@ -4,23 +4,45 @@ file mkdir $out
 cd $out
 
 # FLOORPLAN (microns)
-# Rows from the bottom up, each one device type on one bulk net, with the patterns of the devices
+# Rows from the bottom up, each one device type on its bulk nets, with the patterns of the devices
 # that keep their gate contact at the bottom and of those turned gate up. The switches of the
 # top plates, C1 and the amplifier input sit below the capacitor array, and those of the bottom
 # plates above it, so that top-plate and bottom-plate wires never share a channel. The DAC
 # gating sits above the array too, next to the reference switches that it drives, because its
 # 1 um gates are too weak for a line across the block.
+# The master-switch boosters sit right of the master NMOS, away from the plate and summing-node
+# tracks. Their PMOS on the boosted plate take an n-well of their own in the top row, one per half,
+# and their vddd PMOS follow in a third well, so that the boosted-gate tracks reach the plate PMOS
+# without passing them.
 set stack {
     {row vddd down 120 {XB[0-9M]*} {}}
     {row nmos down 120 {XB[0-9M]*} {}}
     {row vdda down 200 {*/XST* */XSG* XSC1*} {}}
     {row nmos down 200 {*/XST* */XSG* XSC1* XA?/XM2} {XA?/XM1}}
     {array}
-    {row vdda up 200 {} {*/XSI* */XSF* */XSR* */XSZ* XSM* XA?/XM3 XA?/XM4}}
-    {row nmos up 200 {} {*/XSI* */XSF* */XSR* */XSZ* XSM* */XG*}}
-    {row vddd up 200 {} {*/XG*}}
+    {row vdda up 220 {} {*/XSI* */XSF* */XSR* */XSZ* XSM* XA?/XM3 XA?/XM4}}
+    {row nmos up 220 {XBOOST?/XMG1} {*/XSI* */XSF* */XSR* */XSZ* XSM* */XG* XBOOST?/*}}
+    {row {vddd XBOOSTN/top XBOOSTP/top {vddd XBOOST?/*}} up 220 {XBOOST?/XMT} {*/XG* XBOOST?/*}}
+}
+# booster devices left to right, those on the master gate first
+set booster_order {XMB1 XMX2 XMG1 XMG2 XMG0 XMX1 XMB2 XMB0 XCB XMXP XMT XMP}
+# Devices kept from passing the left edge of one in a row below, or an x. The switches below the
+# array start 30 um in. Any start from 24 to 45 um gives the same ss_cold residue within 1 mV.
+set line_up {
+    XA/XSTNP 30.0
+    XA/XSTNN XA/XSTNP
+    XB/XSTNN XB/XSTNP
+    XPRED/XSTNN XPRED/XSTNP
+    XA/XSGNN XA/XSGNP
+    XB/XSGNN XB/XSGNP
+    XSC1NN XSC1NP
+    XPRED/XSGNN XPRED/XSGNP
+    XA/XGDIP XA/XGDIN
+    XB/XGDIP XB/XGDIN
+    XPRED/XGDIP XPRED/XGDIN
 }
 set device_gap 0.6
+set well_gap 4.2          ;# two n-wells on different nets, which keep 1.8 um apart
 set tap_height 0.3
 set tap_contact 0.16
 set tap_gap 0.5           ;# device box to the tap strip
@@ -140,14 +162,31 @@ proc group_of {device} {
 
 # The p and n devices of a pair sit side by side, so that both halves see the same wiring.
 proc twin {name} {
-    if {[regexp {^XA[PN]/(.*)$} $name -> rest]} { return "XA/$rest" }
+    if {[regexp {^X(A|BOOST)[PN]/(.*)$} $name -> instance rest]} { return "X$instance/$rest" }
     if {[regexp {^(.*XSR[PN])[PN]$} $name -> rest]} { return $rest }
     if {[regexp {^(.*X[A-Z0-9]+)[PN]([NP])$} $name -> rest type]} { return $rest$type }
     return $name
 }
 
+# Row order, chosen so that the tracks between the rows stay short. Below the array the top-plate
+# switches come first, then the switches on the plates of C1 under its column, then those on the
+# amplifier inputs. Above it each set has its switches and then its DAC gating in one stretch,
+# and the boosters follow the master NMOS. The amplifier devices come last.
+proc place_key {name} {
+    global booster_order
+    set pair [twin $name]
+    if {[regexp {^X[A-Z]+/XST} $pair]} { return "0/$pair" }
+    if {[regexp {^X[AB]/XSG} $pair]} { return "1/$pair" }
+    if {[regexp {^XSC1} $pair]} { return "2/$pair" }
+    if {[regexp {^XPRED/XSG} $pair]} { return "3/$pair" }
+    if {[regexp {^XBOOST/(.*)$} $pair -> rest]} { return [format XSMN/%02d [lsearch $booster_order $rest]] }
+    if {[regexp {^(X[A-Z]+)/XG} $pair -> set]} { return "$set/~$pair" }
+    if {[regexp {^XA/XM[0-9]$} $pair]} { return "~$pair" }
+    return $pair
+}
+
 proc by_twin {a b} {
-    set order [string compare [twin [lindex $a 0 0]] [twin [lindex $b 0 0]]]
+    set order [string compare [place_key [lindex $a 0 0]] [place_key [lindex $b 0 0]]]
     if {$order != 0} { return $order }
     return [string compare [lindex $a 0 0] [lindex $b 0 0]]
 }
@@ -157,8 +196,20 @@ proc matches {name patterns} {
     return 0
 }
 
+# A run is a bulk net, or a bulk net and the devices that take a run of their own on it.
+proc run_of {runs device} {
+    set index -1
+    for {set k 0} {$k < [llength $runs]} {incr k} {
+        set patterns [lassign [lindex $runs $k] bulk]
+        if {$bulk ne [group_of $device]} continue
+        if {$patterns ne {} && [matches [lindex $device 0] $patterns]} { return $k }
+        if {$patterns eq {} && $index < 0} { set index $k }
+    }
+    return $index
+}
+
 set placed_names {}
-set rows {}               ;# {group side width members}, members as {device gate_side}
+set rows {}               ;# {groups side width members}, members as {device gate_side group_index}
 set capacitors {}
 foreach device $devices {
     if {[lindex $device 1] eq "cap_cmim"} { lappend capacitors $device }
@@ -168,23 +219,25 @@ foreach item $stack {
         lappend rows array
         continue
     }
-    lassign $item - group side width down_patterns up_patterns
+    lassign $item - groups side width down_patterns up_patterns
     set members {}
     foreach device $devices {
         set name [lindex $device 0]
         if {[lindex $device 1] eq "cap_cmim" || $name in $placed_names} continue
-        if {[group_of $device] ne $group} continue
+        set index [run_of $groups $device]
+        if {$index < 0} continue
         if {[matches $name $down_patterns]} {
-            lappend members [list $device down]
+            lappend members [list $device down $index]
         } elseif {[matches $name $up_patterns]} {
-            lappend members [list $device up]
+            lappend members [list $device up $index]
         } else {
             continue
         }
         lappend placed_names $name
     }
-    set members [lsort -command by_twin $members]
-    lappend rows [list $group $side $width $members]
+    # each bulk net in a run of its own, in the order given
+    set members [lsort -integer -index 2 [lsort -command by_twin $members]]
+    lappend rows [list $groups $side $width $members]
 }
 foreach device $devices {
     if {[lindex $device 1] ne "cap_cmim" && [lindex $device 0] ni $placed_names} {
@@ -208,12 +261,11 @@ proc generate {key} {
     } else {
         lassign $key model finger_width length fingers side
         set top [expr {$side eq "up"}]
-        # The amplifier's long devices keep their drains and sources on Metal1 alone, because
-        # side-by-side Metal2 strips put 130 fF between output and cascode sources. Their stubs
-        # start on a Via1 of their own.
-        set coverage [expr {$length >= 0.3 ? 0 : 100}]
+        # Drains and sources stay on Metal1 alone. Side-by-side Metal2 strips put 130 fF between
+        # the amplifier's output and cascode sources, and in the input switches they doubled the
+        # coupling between the held nodes and the plates.
         magic::gencell sg13g2::$model device w $finger_width l $length nf $fingers guard 0 \
-            topc $top botc [expr {1 - $top}] conn_gates 1 viasrc $coverage viadrn $coverage
+            topc $top botc [expr {1 - $top}] conn_gates 1 viasrc 0 viadrn 0
     }
     foreach child [cellname list children scratch] {
         if {$child ni $before} { set def $child }
@@ -262,12 +314,13 @@ generate [list cap_cmim $unit_side]
 
 # Rows wrap at their width, and every piece keeps its place in the stack.
 set items {}
+set left_edge [dict create]
 foreach row $rows {
     if {$row eq "array"} {
         lappend items array
         continue
     }
-    lassign $row group side limit members
+    lassign $row groups side limit members
     set piece {}
     set x 2.0
     foreach member $members {
@@ -275,15 +328,43 @@ foreach row $rows {
         set key [device_key $device $gate_side]
         generate $key
         lassign [dict get $shape $key box] x1 y1 x2 y2
+        set name [lindex $device 0]
+        if {$piece ne {} && [group_of $device] ne [group_of [lindex $piece end 0]]} {
+            set x [expr {$x + $well_gap}]
+        }
+        if {[dict exists $line_up $name]} {
+            set anchor [dict get $line_up $name]
+            if {![string is double $anchor]} { set anchor [dict get $left_edge $anchor] }
+            set x [expr {max($x, $anchor)}]
+        }
         if {$piece ne {} && $x + $x2 - $x1 > $limit} {
-            lappend items [list $group $side $piece]
+            lappend items [list $groups $side $piece]
             set piece {}
             set x 2.0
         }
         lappend piece [list $device $key [expr {$x - $x1}]]
+        dict set left_edge $name $x
         set x [expr {$x + $x2 - $x1 + $device_gap}]
     }
-    lappend items [list $group $side $piece]
+    lappend items [list $groups $side $piece]
+}
+
+# Runs of one bulk net along a piece, as {bulk left right}. Each has its own tap strip and well.
+proc wells {piece} {
+    global shape
+    set runs {}
+    foreach entry $piece {
+        lassign $entry device key origin_x
+        lassign [dict get $shape $key box] x1 y1 x2 y2
+        set group [group_of $device]
+        set bulk [expr {$group eq "nmos" ? "vss" : $group}]
+        if {$runs ne {} && [lindex $runs end 0] eq $bulk} {
+            lset runs end 2 [expr {max([lindex $runs end 2], $origin_x + $x2)}]
+        } else {
+            lappend runs [list $bulk [expr {$origin_x + $x1}] [expr {$origin_x + $x2}]]
+        }
+    }
+    return $runs
 }
 set array_item [lsearch $items array]
 
@@ -360,7 +441,7 @@ set item_count [llength $items]
 for {set i 0} {$i < $item_count} {incr i} {
     set item [lindex $items $i]
     if {$item eq "array"} continue
-    lassign $item group side piece
+    lassign $item groups side piece
     foreach entry $piece {
         lassign $entry device key origin_x
         lassign $device name model nets
@@ -376,14 +457,16 @@ for {set i 0} {$i < $item_count} {incr i} {
             lassign $contact odd cx cy
             set net [lindex $nets [expr {$odd ? 2 : 0}]]
             tap [expr {$i + 1 - $gate_up}] [expr {$gate_up ? "upper" : "lower"}] $net \
-                [expr {$origin_x + $cx}] $i [list $key [expr {$cy - $y1}] contact]
+                [expr {$origin_x + $cx}] $i [list $key [expr {$cy - $y1}] contact $name]
         }
     }
-    set bulk [expr {$group eq "nmos" ? "vss" : $group}]
-    if {$side eq "down"} {
-        tap $i upper $bulk 1.0 $i tap
-    } else {
-        tap [expr {$i + 1}] lower $bulk 1.0 $i tap
+    foreach run [wells $piece] {
+        lassign $run bulk left
+        if {$side eq "down"} {
+            tap $i upper $bulk [expr {$left - 1.0}] $i tap
+        } else {
+            tap [expr {$i + 1}] lower $bulk [expr {$left - 1.0}] $i tap
+        }
     }
 }
 
@@ -404,7 +487,10 @@ foreach net $through {
 }
 proc home {net} {
     global top_nets array_item
-    return [expr {$net in $top_nets ? $array_item : $array_item + 1}]
+    if {$net in $top_nets} { return $array_item }
+    # a bottom plate that no device above the array uses, such as C1's, runs down too
+    if {$net ni [half_nets [expr {$array_item + 1}] both]} { return $array_item }
+    return [expr {$array_item + 1}]
 }
 foreach net $through { lappend top_nets $net }
 dict for {c names} $lanes {
@@ -431,6 +517,11 @@ proc stub_order {channel half} {
     set order {}
     dict for {net count} $counts { lappend order [list $net $count] }
     set order [lsort -integer -decreasing -index 1 $order]
+    # Below the array the summing nets come first, so that their Metal4 stubs end short of
+    # the top-plate lanes.
+    if {$channel == $array_item} {
+        set order [concat [lsearch -all -inline -regexp $order {^(c1|gate)_}] [lsearch -all -inline -not -regexp $order {^(c1|gate)_}]]
+    }
     if {$half eq "upper" || ($half eq "both" && $channel != $array_item)} { set order [lreverse $order] }
     return [lmap entry $order { lindex $entry 0 }]
 }
@@ -477,7 +568,7 @@ for {set i 0} {$i <= $item_count} {incr i} {
         set level [expr {$level + $array_rows * $unit_pitch_y + 0.7}]
         continue
     }
-    lassign $item group side piece
+    lassign $item groups side piece
     set height 0.0
     foreach entry $piece {
         lassign [dict get $shape [lindex $entry 1] box] x1 y1 x2 y2
@@ -502,9 +593,8 @@ set right_edge [expr {1.0 + $array_columns * $unit_pitch_x}]
 for {set i 0} {$i < $item_count} {incr i} {
     set item [lindex $items $i]
     if {$item eq "array"} continue
-    lassign $item group side piece
+    lassign $item groups side piece
     lassign [dict get $item_base $i] bottom top tap_y
-    set row_right 2.0
     foreach entry $piece {
         lassign $entry device key origin_x
         set info [dict get $shape $key]
@@ -512,25 +602,26 @@ for {set i 0} {$i < $item_count} {incr i} {
         # gate-down rows hang from their bottom, gate-up rows from their top
         set box_bottom [expr {$side eq "down" ? $bottom : $top - ($y2 - $y1)}]
         getcell [dict get $info def] child 0 0 parent [snap $origin_x] [snap [expr {$box_bottom - $y1}]]
-        set row_right [expr {max($row_right, $origin_x + $x2)}]
     }
-    set right_edge [expr {max($right_edge, $row_right)}]
-    if {$group eq "nmos"} {
-        set diff psubdiff
-        set contact psubdiffcont
-    } else {
-        set diff nsubdiff
-        set contact nsubdiffcont
+    foreach run [wells $piece] {
+        lassign $run bulk left right
+        set right_edge [expr {max($right_edge, $right)}]
+        if {$bulk eq "vss"} {
+            set diff psubdiff
+            set contact psubdiffcont
+        } else {
+            set diff nsubdiff
+            set contact nsubdiffcont
+        }
+        rect $diff [expr {$left - 0.4}] [expr {$tap_y - $tap_height / 2.0}] $right [expr {$tap_y + $tap_height / 2.0}]
+        rect $contact [expr {$left - 0.25}] [expr {$tap_y - $tap_contact / 2.0}] [expr {$right - 0.15}] [expr {$tap_y + $tap_contact / 2.0}]
+        rect metal1 [expr {$left - 1.2}] [expr {$tap_y - 0.15}] [expr {$left - 0.25}] [expr {$tap_y + 0.15}]
+        rect metal1 [expr {$right - 0.15}] [expr {$tap_y - $tap_contact / 2.0}] $right [expr {$tap_y + $tap_contact / 2.0}]
+        cut via1 [expr {$left - 1.0}] $tap_y
+        if {$bulk ne "vss"} {
+            rect nwell [expr {$left - 1.6}] [expr {min($bottom, $tap_y) - 0.5}] [expr {$right + 0.6}] [expr {max($top, $tap_y) + 0.5}]
+        }
     }
-    rect $diff 1.6 [expr {$tap_y - $tap_height / 2.0}] $row_right [expr {$tap_y + $tap_height / 2.0}]
-    rect $contact 1.75 [expr {$tap_y - $tap_contact / 2.0}] [expr {$row_right - 0.15}] [expr {$tap_y + $tap_contact / 2.0}]
-    rect metal1 0.8 [expr {$tap_y - 0.15}] 1.75 [expr {$tap_y + 0.15}]
-    rect metal1 [expr {$row_right - 0.15}] [expr {$tap_y - $tap_contact / 2.0}] $row_right [expr {$tap_y + $tap_contact / 2.0}]
-    cut via1 1.0 $tap_y
-    if {$group ne "nmos"} {
-        rect nwell 0.4 [expr {min($bottom, $tap_y) - 0.5}] [expr {$row_right + 0.6}] [expr {max($top, $tap_y) + 0.5}]
-    }
-    dict set item_base $i [list $bottom $top $tap_y $row_right]
 }
 
 # CAPACITOR ARRAY
@@ -615,20 +706,76 @@ proc extend {key x} {
     }
 }
 
+# Lanes first, so that the stubs below can keep clear of them.
+set lane_m4 {}                ;# {x low high net kind} of every lane and lifted stub
 dict for {where entries} $taps {
     lassign [split $where ,] channel half
     foreach entry $entries {
         lassign $entry net x item offset
+        if {$x ne "lane"} continue
         set ty [dict get $track_y $channel,$half,$net]
+        set lx [dict get $lane_x $offset,$net]
+        lassign [dict get $lane_span $offset,$net] low high
+        set far [expr {$channel == $array_item ? $high : $low}]
+        vwire metal4 $lx $ty $far
+        lappend lane_m4 [list $lx [expr {min($ty,$far)}] [expr {max($ty,$far)}] $net lane]
+        cut via3 $lx $ty
+    }
+}
+
+# An array net that also reaches the other array channel takes one lane on through the array.
+set through_lanes {}
+foreach channel [list $array_item [expr {$array_item + 1}]] {
+    foreach net [half_nets $channel both] {
+        if {$net ni $array_nets || [home $net] == $channel} continue
+        for {set c 0} {$c < $array_columns} {incr c} {
+            if {[dict exists $lane_x $c,$net]} break
+        }
+        set lx [dict get $lane_x $c,$net]
+        set ty [dict get $track_y $channel,both,$net]
+        lassign [dict get $lane_span $c,$net] low high
+        set far [expr {$channel == $array_item ? $high : $low}]
+        vwire metal4 $lx $far $ty
+        lappend lane_m4 [list $lx [expr {min($ty,$far)}] [expr {max($ty,$far)}] $net lane]
+        cut via3 $lx $ty
+        lappend through_lanes $channel,both,$net $lx
+    }
+}
+
+# The summing-node side of the plate switches (C1's bottom plates and the amplifier inputs)
+# leaves the device on Metal4. On Metal2 beside the top-plate stubs of the same switches they
+# put 7 fF between C1 and the top plate of the other set, which moves when that set starts
+# to sample while C1 floats. The Metal3 pad between Via2 and Via3 needs room beside the row,
+# and the Metal4 room beside the lanes, or the stub stays on Metal2.
+set lifted {c1_p c1_n gate_p gate_n}
+proc lift_room {channel net x pad_low pad_high low high} {
+    global track_y shield_y lane_m4 shield_x rail_y
+    set lines [expr {[dict exists $shield_y $channel] ? [dict get $shield_y $channel] : {}}]
+    dict for {key y} $track_y {
+        if {[lindex [split $key ,] 0] == $channel} { lappend lines $y }
+    }
+    foreach y $lines {
+        if {$pad_low < $y + 0.35 && $pad_high > $y - 0.35} { return 0 }
+    }
+    foreach used $lane_m4 {
+        lassign $used ux uy1 uy2 unet
+        if {$unet ne $net && abs($ux - $x) < 0.5 && $uy1 < $high + 0.3 && $uy2 > $low - 0.3} { return 0 }
+    }
+    foreach ux $shield_x {
+        if {abs($ux - $x) < 0.5 && $high + 0.3 > $rail_y} { return 0 }
+    }
+    return 1
+}
+
+dict for {where entries} $taps {
+    lassign [split $where ,] channel half
+    foreach entry $entries {
+        lassign $entry net x item offset
         if {$x eq "lane"} {
-            set c $offset
-            set lx [dict get $lane_x $c,$net]
-            lassign [dict get $lane_span $c,$net] low high
-            vwire metal4 $lx $ty [expr {$channel == $array_item ? $high : $low}]
-            cut via3 $lx $ty
-            extend $channel,$half,$net $lx
+            extend $channel,$half,$net [dict get $lane_x $offset,$net]
             continue
         }
+        set ty [dict get $track_y $channel,$half,$net]
         if {$offset eq "tap"} {
             # the stub starts past the via, which needs an end cap on Metal2
             lassign [dict get $item_base $item] bottom top tap_y
@@ -640,10 +787,33 @@ dict for {where entries} $taps {
             lassign [dict get $shape $key box] x1 y1 x2 y2
             set box_bottom [expr {$side eq "down" ? $box_bottom : [lindex [dict get $item_base $item] 1] - ($y2 - $y1)}]
             set from [expr {$box_bottom + $dy}]
-            if {$kind eq "contact" && [lindex $key 2] >= 0.3} {
+            if {$kind eq "contact"} {
+                # The Via1 sits at the end of the strip nearest the track. At the centre of a
+                # 0.5 um finger its stub came 0.18 um from the gate pad (M2.b).
+                set shift [expr {[lindex $key 1] / 2.0 - 0.215}]
+                set from [expr {$ty > $from ? $from + $shift : $from - $shift}]
                 cut via1 $x $from
                 set from [expr {$ty > $from ? $from - 0.15 : $from + 0.15}]
             }
+        }
+        if {$offset ne "tap" && $kind eq "contact" && $net in $lifted && [string match */XSG* [lindex $offset 3]]} {
+            set sign [expr {$ty > $from ? 1 : -1}]
+            set via2_y [expr {$from + $sign * 0.65}]
+            set via3_y [expr {$via2_y + $sign * 0.5}]
+            set pad_low [expr {min($via2_y,$via3_y) - 0.15}]
+            set pad_high [expr {max($via2_y,$via3_y) + 0.15}]
+            if {[lift_room $channel $net $x $pad_low $pad_high [expr {min($via3_y,$ty)}] [expr {max($via3_y,$ty)}]]} {
+                rect metal2 [expr {$x - 0.1}] $from [expr {$x + 0.1}] [expr {$via2_y + $sign * 0.15}]
+                cut via2 $x $via2_y
+                rect metal3 [expr {$x - 0.1}] $pad_low [expr {$x + 0.1}] $pad_high
+                cut via3 $x $via3_y
+                vwire metal4 $x $via3_y $ty
+                cut via3 $x $ty
+                lappend lane_m4 [list $x [expr {min($via3_y,$ty)}] [expr {max($via3_y,$ty)}] $net lift]
+                extend $channel,$half,$net $x
+                continue
+            }
+            puts "note: $net stays on Metal2 at x = [format %.2f $x] in channel $channel"
         }
         # the stub starts at the terminal, so it stays clear of the device's other metal
         set end [expr {$ty > $from ? $ty + 0.15 : $ty - 0.15}]
@@ -652,22 +822,7 @@ dict for {where entries} $taps {
         extend $channel,$half,$net $x
     }
 }
-
-# An array net that also reaches the other array channel takes one lane on through the array.
-foreach channel [list $array_item [expr {$array_item + 1}]] {
-    foreach net [half_nets $channel both] {
-        if {$net ni $array_nets || [home $net] == $channel} continue
-        for {set c 0} {$c < $array_columns} {incr c} {
-            if {[dict exists $lane_x $c,$net]} break
-        }
-        set lx [dict get $lane_x $c,$net]
-        set ty [dict get $track_y $channel,both,$net]
-        lassign [dict get $lane_span $c,$net] low high
-        vwire metal4 $lx [expr {$channel == $array_item ? $high : $low}] $ty
-        cut via3 $lx $ty
-        extend $channel,both,$net $lx
-    }
-}
+foreach {key x} $through_lanes { extend $key $x }
 
 # JUMPERS, RISERS AND TRUNKS
 set channels_of [dict create]
@@ -681,31 +836,35 @@ dict for {key span} $spans {
 # A net whose channels follow one another is joined over each row between them by a Metal4
 # riser above one of its own stubs, moved right past any lane or other riser in its way. The
 # array joins its own nets across its two channels. Any other net gets a trunk.
-set occupied {}
-dict for {key x} $lane_x {
-    set net [lindex [split $key ,] 1]
-    if {$net ne "vss"} { lappend occupied [list $x -1e9 1e9] }
-}
-foreach x $shield_x { lappend occupied [list $x $rail_y 1e9] }
+set occupied [lsearch -all -inline -not -index 3 -exact $lane_m4 vss]
+foreach x $shield_x { lappend occupied [list $x $rail_y 1e9 vss lane] }
 
 # Vertical Metal4 from track to track above a stub of the net, moved right past any lane,
-# jumper or riser in its way.
+# jumper or riser in its way. Risers of plate and summing nets keep 1.45 um from the Metal4 of
+# other nets, and they see a lane only where it is drawn. A riser 0.5 um from the amplifier's
+# cascode node put 2.6 fF on gate_p. Other risers treat a lane as a whole column.
 proc link {net x channel1 half1 channel2 half2} {
-    global track_y occupied
+    global track_y occupied sensitive
     set y1 [dict get $track_y $channel1,$half1,$net]
     set y2 [dict get $track_y $channel2,$half2,$net]
+    set kept [expr {$net in $sensitive}]
     set moved 1
     while {$moved} {
         set moved 0
         foreach used $occupied {
-            lassign $used ux uy1 uy2
-            if {abs($ux - $x) < 0.45 && $uy1 < max($y1,$y2) + 0.6 && $uy2 > min($y1,$y2) - 0.6} {
+            lassign $used ux uy1 uy2 unet kind
+            if {$kind eq "lane" && !$kept} {
+                set uy1 -1e9
+                set uy2 1e9
+            }
+            set apart [expr {$unet ne $net && ($kept || ($unet in $sensitive && $kind ne "lane"))}]
+            if {abs($ux - $x) < ($apart ? 1.45 : 0.45) && $uy1 < max($y1,$y2) + 0.6 && $uy2 > min($y1,$y2) - 0.6} {
                 set x [expr {$x + 0.5}]
                 set moved 1
             }
         }
     }
-    lappend occupied [list $x [expr {min($y1,$y2)}] [expr {max($y1,$y2)}]]
+    lappend occupied [list $x [expr {min($y1,$y2)}] [expr {max($y1,$y2)}] $net riser]
     vwire metal4 $x $y1 $y2
     cut via3 $x $y1
     cut via3 $x $y2
@@ -744,6 +903,10 @@ proc riser {net low} {
     link $net $x $low $from_half $high $to_half
 }
 
+# The phases of the top-plate and amplifier-input switches below the array take trunks. A riser
+# from the buffers across those switches coupled 0.5 fF more into one top plate than into the
+# other, a 3 mV offset at the edge that starts the amplification.
+set trunked {early_*_buf amplify_pred_buf}
 set trunk_nets {}
 dict for {net channels} $channels_of {
     set channels [lsort -integer $channels]
@@ -752,7 +915,7 @@ dict for {net channels} $channels_of {
         if {[lindex $channels $k] != [lindex $channels [expr {$k - 1}]] + 1} { set run 0 }
     }
     if {$run && ($array_item + 1) in $channels && $array_item in $channels && $net ni $array_nets} { set run 0 }
-    if {!$run || $net in {vss vdda vddd}} {
+    if {!$run || $net in {vss vdda vddd} || [matches $net $trunked]} {
         lappend trunk_nets $net
         continue
     }

@@ -38,7 +38,7 @@ vlo lo 0 {vdd}
 vlob lob 0 0
 
 * STAGE 1
-xdut vinp vinn vsp vsn voutp voutn hi hib lo lob p1e p1 p1 p2 p1a p1a p1b p1b p1b p1a
+xdut vinp vinn vsp vsn voutp voutn hi hib lo lob p1e vddd p1 p1 p2 p1a p1a p1b p1b p1b p1a
 + vrefp vrefn vx vbp vbpc vbnc vdda vddd 0 mdac_cds
 * comparator inputs on the sampled nodes, stage 2 and its comparators on the outputs
 cvsp vsp 0 30f

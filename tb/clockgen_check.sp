@@ -41,7 +41,7 @@ Vhi hi 0 0
 Vhib hib 0 {vdd}
 Vlo lo 0 0
 Vlob lob 0 {vdd}
-Xstage1 vinp vinn s1sp s1sn s1p s1n hi hib lo lob p1e p1 p1 p2 p1a p1a p1b p1b p1b p1a
+Xstage1 vinp vinn s1sp s1sn s1p s1n hi hib lo lob p1e vddds p1 p1 p2 p1a p1a p1b p1b p1b p1a
 + vrefp vrefn vx vbp vbpc vbnc vdda vddds 0 mdac_cds
 
 .control

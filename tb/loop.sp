@@ -127,7 +127,7 @@ isn1 0 an1 dc 0 ac {(sel==1)*ki*sign}
 xwp1 bp1 0 cparasitic c=15f
 xwn1 bn1 0 cparasitic c=15f
 * Stage 2 samples on its predictive set and amplifies on its main set, and its comparators sample.
-xload1 bp1 bn1 s2sp1 s2sn1 s2p1 s2n1 0 vddd vddd 0 vddd vddd vddd 0 0 0 vddd 0 0 0
+xload1 bp1 bn1 s2sp1 s2sn1 s2p1 s2n1 0 vddd vddd 0 vddd 0 vddd vddd 0 0 0 vddd 0 0 0
 + vrefp vrefn vx vbp vbpc vbnc vdda vddd 0 mdac_cds
 xcomp1h bp1 bn1 vrefp vrefn vrefn vrefn vddd vddd 0 h1 hb1 dh1 vdda vddd 0 comparator
 xcomp1l bp1 bn1 vrefn vrefp vrefn vrefn vddd vddd 0 l1 lb1 dl1 vdda vddd 0 comparator
@@ -142,7 +142,7 @@ isn2 0 an2 dc 0 ac {(sel==2)*ki*sign}
 xwp2 bp2 0 cparasitic c=15f
 xwn2 bn2 0 cparasitic c=15f
 * Stage 2 samples on its main set and amplifies on its predictive set. Its comparators hold.
-xload2 bp2 bn2 s2sp2 s2sn2 s2p2 s2n2 0 vddd vddd 0 vddd 0 0 vddd vddd vddd 0 0 0 0
+xload2 bp2 bn2 s2sp2 s2sn2 s2p2 s2n2 0 vddd vddd 0 vddd 0 0 0 vddd vddd vddd 0 0 0 0
 + vrefp vrefn vx vbp vbpc vbnc vdda vddd 0 mdac_cds
 xcomp2h bp2 bn2 vrefp vrefn vrefn vrefn 0 0 0 h2 hb2 dh2 vdda vddd 0 comparator
 xcomp2l bp2 bn2 vrefn vrefp vrefn vrefn 0 0 0 l2 lb2 dl2 vdda vddd 0 comparator

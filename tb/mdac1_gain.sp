@@ -26,13 +26,14 @@ xclock clk pd p1 p1e p2 p2e p1a p1b vddd 0 clockgen
 
 * INPUT
 * Four flush samples at zero, then the 32 levels from -0.5 V to +0.5 V differential
-* in one pass, each set 1 ns after the previous sample. Pairs are taken from
+* in one pass, each set 3 ns after the previous sample, once the mgate edge that the
+* post script reads the level at has passed at every corner. Pairs are taken from
 * alternate ends, and every other pair is swapped, so that each main set gets levels
 * from both ends. Twelve levels lie within +-90 mV and ten in each outer region, so
 * every decision region of each set keeps 5 or 6 points when a comparator threshold
 * moves by 30 mV. monotonic=1 sends the same levels in rising order.
 .func level(k) {ternary_fcn(k<10, -0.5 + k*0.34/9, ternary_fcn(k<22, -0.09 + (k-10)*0.18/11, 0.16 + (k-22)*0.34/9))}
-.func change(j) {101n + j*tperiod}
+.func change(j) {103n + j*tperiod}
 vmixed mixed 0 pwl(0 0 {change(0)} 0 {change(0)+100p} {level(0)}
 + {change(1)} {level(0)} {change(1)+100p} {level(31)}
 + {change(2)} {level(31)} {change(2)+100p} {level(30)}
@@ -107,7 +108,7 @@ rinn vinn_source vinn 50
 vwindow window 0 pwl(0 0 112.5n 0 112.6n 1 912.5n 1 912.6n 0)
 
 * STAGE 1
-xstage1 vinp vinn s1sp s1sn s1p s1n hi1 hi1b lo1 lo1b p1e p1 p1 p2 p1a p1a p1b p1b p1b p1a
+xstage1 vinp vinn s1sp s1sn s1p s1n hi1 hi1b lo1 lo1b p1e vddd p1 p1 p2 p1a p1a p1b p1b p1b p1a
 + vrefp vrefn vx vbp vbpc vbnc vdda vddd 0 mdac_cds
 xcomp1h s1sp s1sn vrefp vrefn vrefn vrefn p1 p1 p2 hi1 hi1b done1h vdda vddd 0 comparator
 xcomp1l s1sp s1sn vrefn vrefp vrefn vrefn p1 p1 p2 lo1 lo1b done1l vdda vddd 0 comparator
@@ -115,7 +116,7 @@ xw1p s1p 0 cparasitic c=15f
 xw1n s1n 0 cparasitic c=15f
 
 * STAGE 2 AS LOAD
-xstage2 s1p s1n s2sp s2sn s2p s2n hi2 hi2b lo2 lo2b vddd p2 p2e p1 p1 p1e p2 0 0 0
+xstage2 s1p s1n s2sp s2sn s2p s2n hi2 hi2b lo2 lo2b vddd 0 p2 p2e p1 p1 p1e p2 0 0 0
 + vrefp vrefn vx vbp vbpc vbnc vdda vddd 0 mdac_cds
 xcomp2h s1p s1n vrefp vrefn vrefn vrefn p2 p2e p1 hi2 hi2b done2h vdda vddd 0 comparator
 xcomp2l s1p s1n vrefn vrefp vrefn vrefn p2 p2e p1 lo2 lo2b done2l vdda vddd 0 comparator
@@ -128,11 +129,14 @@ xload2n s2n 0 cap_cmim w=11.5u l=11.5u
 
 .control
 set num_threads=1
-save vinp vinn s1p s1n p1 p1a p1b hi1 lo1 window xstage1.mgate
+save vinp_source vinn_source s1p s1n p1 p1a p1b hi1 lo1 window xstage1.mgate
 * Start from zero with pd held, because the floating plates of the idle sets leave the operating
 * point without a solution.
 tran 200p 935n uic
-let vin = v(vinp) - v(vinn)
+* The stepped source is the reference, not the pins. The master boosters kick the pins as they
+* turn off, after the top plates have frozen the sample, and a pin reading at the mgate edge
+* would count that kick as residue error.
+let vin = v(vinp_source) - v(vinn_source)
 let mgate = v(xstage1.mgate)
 let phase1 = v(p1)
 let phase1a = v(p1a)

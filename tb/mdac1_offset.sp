@@ -43,7 +43,7 @@ vwindow window 0 pwl(0 0 62.5n 0 62.6n 1 112.5n 1 112.6n 0)
 .option klu
 
 * STAGE 1
-xstage1 vinp vinn s1sp s1sn s1p s1n hi1 hi1b lo1 lo1b p1e p1 p1 p2 p1a p1a p1b p1b p1b p1a
+xstage1 vinp vinn s1sp s1sn s1p s1n hi1 hi1b lo1 lo1b p1e vddd p1 p1 p2 p1a p1a p1b p1b p1b p1a
 + vrefp vrefn vx vbp vbpc vbnc vdda vddd 0 mdac_cds
 xcomp1h s1sp s1sn vrefp vrefn vrefn vrefn p1 p1 p2 hi1 hi1b done1h vdda vddd 0 comparator
 xcomp1l s1sp s1sn vrefn vrefp vrefn vrefn p1 p1 p2 lo1 lo1b done1l vdda vddd 0 comparator
@@ -51,7 +51,7 @@ xw1p s1p 0 cparasitic c=15f
 xw1n s1n 0 cparasitic c=15f
 
 * STAGE 2 AS LOAD
-xstage2 s1p s1n s2sp s2sn s2p s2n hi2 hi2b lo2 lo2b vddd p2 p2e p1 p1 p1e p2 0 0 0
+xstage2 s1p s1n s2sp s2sn s2p s2n hi2 hi2b lo2 lo2b vddd 0 p2 p2e p1 p1 p1e p2 0 0 0
 + vrefp vrefn vx vbp vbpc vbnc vdda vddd 0 mdac_cds
 xcomp2h s1p s1n vrefp vrefn vrefn vrefn p2 p2e p1 hi2 hi2b done2h vdda vddd 0 comparator
 xcomp2l s1p s1n vrefn vrefp vrefn vrefn p2 p2e p1 lo2 lo2b done2l vdda vddd 0 comparator

@@ -1,6 +1,6 @@
 # foupipe
 
-foupipe is an 8-bit, 40 MS/s pipelined ADC hard macro for the pixel-rate readout of a VGA image sensor, on IHP SG13G2 at 1.2 V. It is SHA-less: stage 1 samples the 1 V p-p differential input on its bottom plates through one series master switch. Six pseudo-differential 1.5-bit stages and a 2-bit flash follow. Stages 1 and 2 use time-shifted correlated double sampling (CDS), so a single-ended cascoded-inverter amplifier with about 40 dB of gain does the work of an op-amp. The converter powers down during frame blanking and returns valid codes within one line-blanking interval.
+foupipe is an 8-bit, 40 MS/s pipelined ADC hard macro for the pixel-rate readout of a VGA image sensor, on IHP SG13G2 at 1.2 V. It is SHA-less: stage 1 samples the 1 V p-p differential input on its bottom plates through one series master switch, whose NMOS is bootstrapped so that the sampling path lags the input by the same time at every level. Six pseudo-differential 1.5-bit stages and a 2-bit flash follow. Stages 1 and 2 use time-shifted correlated double sampling (CDS), so a single-ended cascoded-inverter amplifier with about 40 dB of gain does the work of an op-amp. The converter powers down during frame blanking and returns valid codes within one line-blanking interval.
 
 The technique follows J. Li and U.-K. Moon, "A 1.8-V 67-mW 10-bit 100-MS/s Pipelined ADC Using Time-Shifted CDS Technique", IEEE Journal of Solid-State Circuits, 2004 (Sections II and III).
 
@@ -22,7 +22,7 @@ The technique follows J. Li and U.-K. Moon, "A 1.8-V 67-mW 10-bit 100-MS/s Pipel
 | cell | file | used | function |
 |---|---|---|---|
 | amp | ip/amp.sp | 12, plus a replica in bias | NMOS common-source input with NMOS cascode, cascoded PMOS current-source load |
-| mdac_cds | ip/mdac_cds.sp | 2 | stages 1 and 2: predictive set and two main sets (each an `mdac_set`), C1, two amplifiers, series master switch |
+| mdac_cds | ip/mdac_cds.sp | 2 | stages 1 and 2: predictive set and two main sets (each an `mdac_set`), C1, two amplifiers, series master switch with a bootstrapped NMOS in each half (`master_boost`, enabled by `boost` in stage 1 only) |
 | mdac_set | ip/mdac_cds.sp | 3 in each mdac_cds | one capacitor set: Cf and Cs of both halves as unit capacitors, their switches and the set's DAC gating |
 | mdac | ip/mdac.sp | 4 | stages 3 to 6: float sampling with Cs on a top node of its own, each Cs in two halves, reference switches enabled once both comparators are done, summing-node reset PMOS opened after the NMOS |
 | comparator | ip/comparator.sp | 15 | capacitively coupled StrongARM with SR latch, threshold by capacitor ratio, `done` once it has decided |
@@ -89,7 +89,8 @@ make test            # unit tests, then signoff run on every configuration in si
 | `make wake-valid CORNER=...` | the wake bench with 200 ns of power-down; codes flagged valid that are off | `doc/logic.md` |
 | `make flow` | the logic through the stock OpenROAD flow, in build/flow | `doc/flow.md` |
 | `make datasheet RUN="..."` | the specification table and pictures of `doc/datasheet.md` from the sign-off run in build/signoff/foupipe | `doc/datasheet.md` |
-| `make crossings` | each block's shortest bench at the corner crossings, the comparator at input common modes of 0.45 to 0.65 V, the clock generator's margins | `doc/crossings.md` |
+| `make crossings` | each block's shortest bench at the corner crossings, the comparator at input common modes of 0.45 to 0.65 V, the clock generator's margins, the master-switch booster's drive and device voltages | `doc/crossings.md`, `doc/failures/sine_drawn_tracking.md` |
+| `make picture` | the layout picture `doc/mdac_cds_layout.png` from the built GDS | |
 
 ## Layout
 
@@ -107,9 +108,9 @@ The project needs ngspice 45 with XSPICE and d_cosim, Icarus Verilog, Python 3 w
 |---|---|
 | ip/ | one SPICE subcircuit a block, and the top level |
 | rtl/ | synthesisable SystemVerilog |
-| layout/ | the Magic script that draws `mdac_cds` |
+| layout/ | the Magic script that draws `mdac_cds` and the KLayout script of its picture |
 | tb/ | ngspice benches, their post scripts in tb/post, the d_cosim wrapper in tb/cosim, the Icarus logic bench and reset test in tb/logic |
-| signoff/ | the locked limits, the converter's configuration, the analog configuration of `mdac_cds` and the pending list |
+| signoff/ | the locked limits, the converter's configuration, the converter's sine on the drawn `mdac_cds`, the analog configuration of `mdac_cds` and the pending list |
 | doc/ | the datasheet, the design review table, design notes and failure notes |
 | model/ | the real-number model, its characterisation decks and its bench script |
 | flow/ | the OpenROAD flow configuration of the logic and its report reader |

@@ -34,37 +34,38 @@ The technique follows J. Li and U.-K. Moon, "A 1.8-V 67-mW 10-bit 100-MS/s Pipel
 
 ## Results
 
-All figures come from one `.ci/run` on a clean clone of commit 5069bf7 (22 December 2026), which ran `signoff run` on `signoff/foupipe.toml` (SIGNOFF OPEN) and `signoff/mdac_cds.toml` (SIGNOFF PASS). The transistor rows of `signoff/foupipe.toml` ran on schematics with estimated wire loads. The SNDR and DNL rows come from the real-number model, with parameters fitted to block simulations at the same corner. The stage-1 MDAC is drawn, but only its own residue row in `signoff/mdac_cds.toml` comes from its extracted layout (see Layout below). `doc/datasheet.md` has the same run as a datasheet.
+All figures come from one `.ci/run` on a clean clone of commit a11dbe6 (23 December 2026), which ran `signoff run` on `signoff/foupipe.toml` (SIGNOFF OPEN), `signoff/foupipe_drawn.toml` (SIGNOFF PASS) and `signoff/mdac_cds.toml` (SIGNOFF PASS). The transistor rows of `signoff/foupipe.toml` ran on schematics with estimated wire loads. The SNDR and DNL rows come from the real-number model, with parameters fitted to block simulations at the same corner. The stage-1 MDAC is drawn: the sine row of `signoff/foupipe_drawn.toml` runs the whole converter with stages 1 and 2 from its extracted layout, and the residue row of `signoff/mdac_cds.toml` runs the extracted core alone (see Layout below). `doc/datasheet.md` has the same run as a datasheet.
 
 | figure | limit | result | corner | status |
 |---|---|---|---|---|
-| stage-1 residue gain error | at most 0.4% | 1.23% (0.37% tt, 0.33% ss_hot, 1.13% ff_hot) | ss_cold | missed, pending |
-| stage-1 offset after CDS, 30 samples | at most 3 mV | 2.05 mV | tt | met on the schematic |
+| stage-1 residue gain error | at most 0.4% | 1.83% (0.25% tt, 0.39% ss_hot, 0.29% ff_hot) | ss_cold | missed, pending |
+| stage-1 offset after CDS, 30 samples | at most 3 mV | 1.48 mV | tt | met on the schematic |
 | comparator threshold error, 30 samples | at most 50 mV | 17.75 mV | tt | met |
 | comparator threshold error without mismatch (project row) | at most 10 mV | 0.75 mV | ss_hot | met |
 | sine code error after gain and offset fit | at most 2 LSB | 1 LSB | tt | met |
-| sine code error at every corner | at most 3 LSB | 2 LSB (1 tt, 1 ss_hot, 1 ff_hot) | ss_cold | met |
+| sine code error at every corner | at most 3 LSB | 1 LSB at every corner | | met |
+| sine code error, stages 1 and 2 from the extracted layout | at most 3 LSB | 2 LSB | ss_cold | met |
 | model and transistor codes within 1 LSB | at least 95% | 100% at every corner | | met |
-| stage outputs in the sine (project rows) | 0.27 to 0.83 V | 0.330 to 0.797 V | ss_cold, ff_hot | met |
-| power at 40 MS/s | at most 6 mW | 4.46 mW, 4.71 mW with the logic from the flow | tt | met |
-| wake time after power-down release | at most 1 us | 431 ns (381 tt, 381 ss_hot, 256 ff_hot) | ss_cold | met |
+| stage outputs in the sine (project rows) | 0.27 to 0.83 V | 0.327 to 0.782 V | ss_cold, ff_hot | met |
+| power at 40 MS/s | at most 6 mW | 4.49 mW, 4.75 mW with the logic from the flow | tt | met |
+| wake time after power-down release | at most 1 us | 406 ns (381 tt, 381 ss_hot, 256 ff_hot) | ss_cold | met |
 | codes flagged valid more than 1 LSB off (project row) | 0 | 0 at every corner | | met |
-| analog power-down current | at most 20 uA | 9.42 uA | ff_hot | met |
+| analog power-down current | at most 20 uA | 9.36 uA | ff_hot | met |
 | amplifier gain over 0.27 to 0.83 V (project row) | at least 40 dB | 36.2 dB (39.8 tt, 43.5 ss_cold, 37.3 ss_hot) | ff_hot | missed, pending |
-| amplifier phase margin, least of all loops | at least 60 deg | 23.2 deg (71.4 tt, 59.1 ss_hot, 81.0 ff_hot) | ss_cold | missed, pending |
+| amplifier phase margin, least of all loops | at least 60 deg | 21.7 deg (71.0 tt, 58.4 ss_hot, 81.0 ff_hot) | ss_cold | missed, pending |
 | bias start-up after release and supply ramp | at most 500 ns | 315 ns | ss_cold | met |
-| SNDR, -1 dBFS, 2 MHz, model | at least 46 dB | 42.4 dB (47.5 tt, 46.9 ss_hot, 47.2 ff_hot) | ss_cold | missed, pending |
-| SNDR near Nyquist, model (stretch) | at least 44 dB | 26.8 dB (45.4 tt, 37.4 ss_hot, 47.3 ff_hot) | ss_cold | missed |
-| DNL, model (stretch) | at most 0.5 LSB | 0.21 LSB | ss_hot | met |
+| SNDR, -1 dBFS, 2 MHz, model | at least 46 dB | 47.2 dB (47.3 tt, 47.2 ss_cold, 47.3 ff_hot) | ss_hot | met |
+| SNDR near Nyquist, model (stretch) | at least 44 dB | 38.7 dB (47.1 tt, 45.0 ss_hot, 47.3 ff_hot) | ss_cold | missed |
+| DNL, model (stretch) | at most 0.5 LSB | 0.22 LSB | ss_hot | met |
 | logic bench failures, unknown outputs after reset | 0 | 0 and 0 | | met |
 | flow: route violations, setup and hold slack | 0, at least 0 | 0, 7.07 ns, 0.093 ns | slow and fast | met |
-| stage-1 main residue error, extracted layout (`mdac_cds` row) | at most 8 mV | 4.99 mV (4.55 tt, 4.66 ff_hot) | ss_cold | met |
+| stage-1 main residue error, extracted layout (`mdac_cds` row) | at most 8 mV | 4.21 mV (1.04 tt, 0.69 ff_hot) | ss_cold | met |
 
-The SNDR rows miss at ss_cold because the model carries the tracking lag of the input and top-plate switches, which grows from 1.4 to 2.4 ns towards mid-scale there, as the transistor sine at ss_cold shows at its zero crossings (`doc/model.md`). The planted comparator fault (threshold capacitor ratio halved), the planted logic fault (stage 3 one cycle early) and the planted layout fault (a Cf unit wired into Cs) were caught in that run. The planted C1 fault lowers the model's SNDR at every corner, but signoff cannot judge it while the SNDR row fails at ss_cold, so it stands in `signoff/pending`.
+The planted comparator fault (threshold capacitor ratio halved), the planted C1 fault (the main sets joined straight to the amplifier inputs), the planted logic fault (stage 3 one cycle early) and the planted layout fault (a Cf unit wired into Cs) were caught in that run. The SNDR near Nyquist still misses at ss_cold: the model carries the tracking lag of the sampling path, whose part that grows towards mid-scale is 0.26 ns at ss_cold with the bootstrapped master switch (`doc/model.md`), and the distortion it makes grows with the input frequency.
 
 Stages 3 to 6 sample their Cs differentially (float sampling), so their common-mode gain is one, their reference switches wait until both comparators of the stage have decided, and their output common mode stays within 5 mV of their input's at every corner (`make stage-check`, see `doc/failures/mdac_common_mode_gain.md`). Stages 1 and 2 keep Cs on the Cf top for now, see `doc/failures/mdac_cds_float_sampling.md`, so a full-scale ramp still takes stage 2 to 0.222 V at ss_cold (`doc/ramp_peaks.md`). The plan behind these changes and its review are in `doc/stage_plan.md` and `doc/design_review.rst`.
 
-The sine bench evaluates the ideal quantizer at one instant for both main sets, the mean delay of their top-plate switches after the falling clk edge, less the lag of the voltage across Cs behind the input pins, which the same run measures (0.32 ns at tt, 1.83 ns at ss_cold). `doc/sine_timing.md` tells how the instant was found.
+The sine bench evaluates the ideal quantizer at one instant for both main sets, the mean delay of their top-plate switches after the falling clk edge, less the lag of the voltage across Cs behind the input pins, which the same run measures (0.19 ns at tt, 1.24 ns at ss_cold on the schematic, 1.33 ns at ss_cold with stages 1 and 2 from the extracted layout). `doc/sine_timing.md` tells how the instant was found.
 
 ![Codes of the 32-sample sine at tt against the ideal quantizer](doc/sine_tt.png)
 
@@ -94,7 +95,7 @@ make test            # unit tests, then signoff run on every configuration in si
 
 ## Layout
 
-`make layout` draws the stage-1 MDAC, `mdac_cds`, with Magic from the kit's device generators (`layout/mdac_cds.tcl`, output in `build/layout/`). Its twelve set capacitors and C1 are 28 units of 75 fF in one common-centroid array inside a ring of dummy units. `signoff run signoff/mdac_cds.toml` checks it with KLayout DRC, netgen LVS and capacitance extraction, and runs one residue row on the extracted core at tt, ss_cold and ff_hot, where it gave 4.55, 4.99 and 4.66 mV against 8 mV in the CI run above. The core measures 76,827 um2.
+`make layout` draws the stage-1 MDAC, `mdac_cds`, with Magic from the kit's device generators (`layout/mdac_cds.tcl`, output in `build/layout/`). Its twelve set capacitors and C1 are 28 units of 75 fF in one common-centroid array inside a ring of dummy units, with the bootstrap circuits of the master switch beside it. `signoff run signoff/mdac_cds.toml` checks it with KLayout DRC, netgen LVS and capacitance extraction, and runs one residue row on the extracted core at tt, ss_cold and ff_hot, where it gave 1.04, 4.21 and 0.69 mV against 8 mV in the CI run above. `signoff run signoff/foupipe_drawn.toml` runs the sine bench at ss_cold on the whole converter with stages 1 and 2 from the same extraction, where it gave 2 LSB against 3 LSB. The core measures 88,335 um2, and its extraction holds 587 devices and 3,995 fF of wiring capacitance. `make picture` draws the picture below from the built GDS.
 
 ![Layout of mdac_cds](doc/mdac_cds_layout.png)
 

@@ -212,3 +212,24 @@ The `.ci/run` on a clean clone of commit 5069bf7, with an empty HOME and nothing
 | faults: comparator ratio, C1 on the model, stage-3 delay | 50 min | | 33.2 min | 39.2 min | | about 13 min |
 
 The rows took about 263 run-minutes and the faults about 13. The model agreement adds about 2.5 minutes of block characterisation to each sine run, and the model bench's own runs report 147 to 161 s of CPU time. The wake deck now limits its time step to 0.5 ns (see `doc/failures/wake_ff_hot_timestep.md`), and its runs took 15 to 17 minutes against 28 to 33 minutes in the CI run of commit 59b857b, which is the machine's speed-up and no slower. The 65-minute aim is met on this machine. A machine with 2 cores would need about 140 minutes for the same 280 run-minutes, past the 120-minute limit, and twice that at the machine speed of the earlier CI runs.
+
+## CI run of commit a11dbe6
+
+The `.ci/run` on a clean clone of commit a11dbe6, with an empty HOME and nothing else running on the 8 cores, took 2,628 s (43.8 minutes). The sign-off of `signoff/foupipe.toml` took 2,168 s for its rows and 424 s for its three planted faults. `signoff/foupipe_drawn.toml` (the sine at ss_cold on the drawn core, SIGNOFF PASS) and `signoff/mdac_cds.toml` (SIGNOFF PASS, about 2.5 minutes) ran beside it from the start. The times below are the spans from each run's netlist to its last file, with eight or nine runs sharing the cores.
+
+| bench | plan's budget per run | runs | start | end | one run | all runs |
+|---|---|---|---|---|---|---|
+| mdac1_gain | 20 min | 4 corners | 0.0 min | 12.1 min | 10.9 to 12.1 min | 46 min |
+| mdac1_offset | 1.5 min | 30 samples at tt | 0.0 min | 11.6 min | 1.2 to 2.0 min | 44 min |
+| sine on the drawn core (`signoff/foupipe_drawn.toml`) | | ss_cold | 0.0 min | 23.7 min | 23.7 min | 24 min |
+| mdac_cds_residue (extracted) and the layout checks | 20 min for three corners | 3 corners | 0.1 min | 2.5 min | 2.0 to 2.3 min | 6 min |
+| comp_offset | 1.1 min | 30 samples at tt and 4 corners | 10.2 min | 35.1 min | 0.4 to 0.5 min | 16 min |
+| sine, with the model agreement | 20 min | 4 corners | 12.8 min | 34.6 min | 18.8 to 21.8 min | 80 min |
+| wake | 25 min | 4 corners | 13.0 min | 31.2 min | 16.2 to 18.2 min | 69 min |
+| loop | 6 min | 4 corners | 29.3 min | 34.6 min | 3.4 to 3.9 min | 15 min |
+| model, characterisation included | 10 min | 4 corners | 32.1 min | 36.1 min | 2.9 to 3.1 min | 12 min |
+| flow | 15 min with logic | once | 33.5 min | 34.6 min | 1.1 min | 1 min |
+| logic, bias_start, amp_window | | once, 4 corners, 4 corners | 31.6 min | 34.3 min | under 0.2 min | 1 min |
+| faults: comparator ratio, C1 on the model, stage-3 delay | 50 min | | 36.2 min | 43.2 min | | about 9 min |
+
+The rows took about 319 run-minutes and the faults about 9, against about 276 in the CI run of commit 5069bf7. The sine on the drawn core adds 24 run-minutes and takes a core for the first half of the run, so the other runs started a little later; the whole run took 43.8 minutes against 39.9. The 65-minute aim is met on this machine. A machine with 2 cores would need about 165 minutes for the same 328 run-minutes, past the 120-minute limit.

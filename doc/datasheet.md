@@ -53,24 +53,24 @@ Every figure gives its source. Transistor figures come from ngspice on the schem
 The table is written by `doc/tables.py` (`make datasheet`) from the `spec/values.csv` and `spec/table.md` that `signoff run signoff/foupipe.toml` leaves in `build/signoff/foupipe`, and names that run in its first line. For each row, min and max are taken over the corners that the row names, or over the 30 samples of a mismatch row, and typ is the tt figure. A row marked stretch gates nothing.
 
 <!-- BEGIN TABLE: written by doc/tables.py; do not edit by hand -->
-Figures of the CI run of commit 5069bf7.
+Figures of the CI run of commit a11dbe6.
 
 | parameter | min | typ (tt) | max | unit | limit | worst at | source | status |
 |---|---|---|---|---|---|---|---|---|
-| stage-1 main residue gain error over the full residue range, in transient, from the extracted layout | 0.3319 | 0.3696 | 1.227 | % | at most 0.4 | ss_cold | schematic | missed on the schematic |
-| stage-1 differential output offset after CDS, untrimmed, across the mismatch run at the typical corner, from the extracted layout | 0.1562 |  | 2.046 | mV | at most 3 | tt sample 15 | schematic | met on the schematic |
+| stage-1 main residue gain error over the full residue range, in transient, from the extracted layout | 0.2541 | 0.2541 | 1.83 | % | at most 0.4 | ss_cold | schematic | missed on the schematic |
+| stage-1 differential output offset after CDS, untrimmed, across the mismatch run at the typical corner, from the extracted layout | 0.138 |  | 1.485 | mV | at most 3 | tt sample 25 | schematic | met on the schematic |
 | input-referred threshold error, untrimmed, across the mismatch run at the typical corner, on transistors | 1.75 |  | 17.75 | mV | at most 50 | tt sample 11 | schematic | met on the schematic |
 | 32-sample coherent sine against an ideal quantizer after gain and offset fit, on transistors | 1 | 1 | 1 | LSB | at most 2 | tt | schematic | met on the schematic |
-| 32-sample coherent sine against an ideal quantizer after gain and offset fit, on transistors | 1 | 1 | 2 | LSB | at most 3 | ss_cold | schematic | met on the schematic |
+| 32-sample coherent sine against an ideal quantizer after gain and offset fit, on transistors | 1 | 1 | 1 | LSB | at most 3 | tt | schematic | met on the schematic |
 | share of the sine's samples where model and transistor codes agree within 1 LSB, model parameters from block simulations at the same corner | 100 | 100 | 100 | % | at least 95 | tt | schematic | met on the schematic |
-| from power-down release until every later code is within 1 LSB of steady state, on transistors | 256.5 | 381.5 | 431.5 | ns | at most 1000 | ss_cold | schematic | met on the schematic |
-| total supply power while converting at 40 MS/s, on transistors | 4.455 | 4.455 | 4.455 | mW | at most 6 | tt | schematic | met on the schematic |
-| analog supply current in power-down, from a transient, on transistors; the fast hot corner is the binding one | 0.3018 | 1.035 | 9.416 | uA | at most 20 | ff_hot | schematic | met on the schematic |
-| MDAC amplifier loop in its predictive and main amplifying configurations, with the next stage as load | 23.24 | 71.41 | 81.02 | deg | at least 60 | ss_cold | schematic | missed on the schematic |
+| from power-down release until every later code is within 1 LSB of steady state, on transistors | 256.5 | 381.5 | 406.5 | ns | at most 1000 | ss_cold | schematic | met on the schematic |
+| total supply power while converting at 40 MS/s, on transistors | 4.492 | 4.492 | 4.492 | mW | at most 6 | tt | schematic | met on the schematic |
+| analog supply current in power-down, from a transient, on transistors; the fast hot corner is the binding one | 0.3031 | 1.033 | 9.357 | uA | at most 20 | ff_hot | schematic | met on the schematic |
+| MDAC amplifier loop in its predictive and main amplifying configurations, with the next stage as load | 21.75 | 71.04 | 81.02 | deg | at least 60 | ss_cold | schematic | missed on the schematic |
 | bias outputs within 1% of their final values after power-down release and after a supply ramp | 214.9 | 243.9 | 315.4 | ns | at most 500 | ss_cold | schematic | met on the schematic |
-| -1 dBFS, 2 MHz, on the model with block parameters from the same corner; noise from .noise is an estimate | 42.36 | 47.48 | 47.48 | dB | at least 46 | ss_cold | model | missed on the schematic |
-| -1 dBFS near 20 MHz, on the model | 26.83 | 45.38 | 47.3 | dB | at least 44 | ss_cold | model | missed on the schematic (stretch) |
-| largest DNL magnitude, on the model | 0.1499 | 0.1733 | 0.2133 | LSB | at most 0.5 | ss_hot | model | met on the schematic (stretch) |
+| -1 dBFS, 2 MHz, on the model with block parameters from the same corner; noise from .noise is an estimate | 47.16 | 47.33 | 47.33 | dB | at least 46 | ss_hot | model | met on the schematic |
+| -1 dBFS near 20 MHz, on the model | 38.7 | 47.13 | 47.27 | dB | at least 44 | ss_cold | model | missed on the schematic (stretch) |
+| largest DNL magnitude, on the model | 0.165 | 0.1664 | 0.223 | LSB | at most 0.5 | ss_hot | model | met on the schematic (stretch) |
 | self-checking bench of the alignment, correction and data-valid logic around the model | 0 | 0 | 0 |  | at most 0 | tt | logic | met |
 | outputs that are unknown after reset | 0 | 0 | 0 |  | at most 0 | tt | logic | met |
 | router violations after the stock OpenROAD flow on sg13g2_stdcell | 0 | 0 | 0 |  | at most 0 | tt | logic | met |
@@ -78,30 +78,32 @@ Figures of the CI run of commit 5069bf7.
 | worst hold slack over the slow and fast corners with a 5% derate | 0.093 | 0.093 | 0.093 | ns | at least 0 | tt | logic | met |
 | least small-signal gain of the amplifier over a 0.27 to 0.83 V output window, loaded by 0.5 pF, biased by the bias cell | 36.18 | 39.8 | 43.47 | dB | at least 40 | ff_hot | schematic | missed on the schematic |
 | larger threshold error of the two stage comparators without mismatch, at every corner | 0.25 | 0.25 | 0.75 | mV | at most 10 | ss_hot | schematic | met on the schematic |
-| lowest output of any stage while it amplifies, over both halves, in the 32-sample sine | 0.3296 | 0.3542 | 0.3688 | V | at least 0.27 | ss_cold | schematic | met on the schematic |
-| highest output of any stage while it amplifies, over both halves, in the 32-sample sine | 0.7345 | 0.7721 | 0.7969 | V | at most 0.83 | ff_hot | schematic | met on the schematic |
+| lowest output of any stage while it amplifies, over both halves, in the 32-sample sine | 0.3267 | 0.352 | 0.3665 | V | at least 0.27 | ss_cold | schematic | met on the schematic |
+| highest output of any stage while it amplifies, over both halves, in the 32-sample sine | 0.7304 | 0.7572 | 0.7819 | V | at most 0.83 | ff_hot | schematic | met on the schematic |
 | codes of the wake record flagged valid that lie more than 1 LSB from the steady state, on transistors | 0 | 0 | 0 |  | at most 0 | tt | schematic | met on the schematic |
 | power of the alignment and data-valid logic at 40 MHz from the flow's final report, inputs toggling as in the 32-sample sine | 0.254 | 0.254 | 0.254 | mW |  | tt | logic | measured (stretch) |
 <!-- END TABLE -->
 
-foupipe is not signed off. Four binding rows are still missed, and each stands in `signoff/pending` with its reason:
-- The stage-1 residue gain error is 1.23% at ss_cold and 1.13% at ff_hot against 0.4%. The error follows the previous sample's code and output at the slow corners, and the stage rebuild that aims at it is planned.
-- The phase margin of the stage-2 predictive loop is 23 deg at ss_cold against 60 deg, because the transmission gates inside the loops have little overdrive near mid-rail there.
+foupipe is not signed off. Three binding rows are still missed, and each stands in `signoff/pending` with its reason:
+- The stage-1 residue gain error is 1.83% at ss_cold against 0.4% (0.25% at tt, 0.39% at ss_hot, 0.29% at ff_hot). The figure is set by the first sample after the bench's flush at zero input, whose error follows the state that the stage starts from; every other sample lies within 3.3 mV.
+- The phase margin of the stage-2 predictive loop is 21.7 deg at ss_cold and 58.4 deg at ss_hot against 60 deg, because the transmission gates inside the loops have little overdrive near mid-rail there.
 - The amplifier gain at the window ends is 36.2 dB at ff_hot, 37.3 dB at ss_hot and 39.8 dB at tt against 40 dB.
-- The model's SNDR at 2 MHz is 42.4 dB at ss_cold against 46 dB. The model carries the tracking lag of the input switches, which grows from 1.4 to 2.4 ns towards mid-scale at ss_cold, and the transistor sine at ss_cold shows the same code errors at its zero crossings.
 
-Both stage-1 rows that the specification takes from the extracted layout still come from the schematic with estimated wire loads. The drawn core meets its own residue row (see Layout), but its p and n halves are not mirror images yet, so its offset without mismatch is 3.28 mV at tt. The planted C1 fault cannot be judged while the SNDR row fails at ss_cold, although it lowers the model's SNDR at every corner.
+The sine row also runs on the drawn core: `signoff run signoff/foupipe_drawn.toml` runs the sine bench at ss_cold on the whole converter with stages 1 and 2 from the extracted layout of the stage-1 MDAC and every other cell on its schematic. In the same CI run it gave 2 LSB against 3 LSB. That row is not in the table above, which comes from `signoff/foupipe.toml`.
+
+Both stage-1 rows that the specification takes from the extracted layout still come from the schematic with estimated wire loads. The drawn core meets its own residue row (see Layout), but its p and n halves are not mirror images yet, so its offset without mismatch is 3.28 mV at tt.
 
 ## Timing
 
-Stage 1 samples on the falling clk edge. Its main sets use bottom-plate sampling, so a sample is frozen when the top-plate switch of its set opens, about 0.6 ns after the falling edge. The switches and Cs form a low-pass filter, and the voltage across Cs lags the input pins by a tracking lag that depends on the corner and, at ss_cold, on the input level.
+Stage 1 samples on the falling clk edge. Its main sets use bottom-plate sampling, so a sample is frozen when the top-plate switch of its set opens, about 0.6 ns after the falling edge. The switches and Cs form a low-pass filter, and the voltage across Cs lags the input pins by a tracking lag that depends on the corner and a little on the input level. The NMOS of the master switch is bootstrapped, so the master's part of the lag is the same at every level, and what grows towards mid-scale comes from the input switches of the sets.
 
 | quantity | tt | ss_cold | ss_hot | ff_hot | source |
 |---|---|---|---|---|---|
 | top-plate gate after the falling clk edge | 0.62 ns | 0.84 ns | 0.88 ns | 0.48 ns | sine bench |
-| mean tracking lag of the voltage across Cs, 3.75 MHz | 0.32 ns | 1.83 ns | 0.68 ns | 0.14 ns | sine bench |
-| tracking lag at mid-scale, and far from it | 0.42, 0.25 ns | 2.45, 1.37 ns | 0.91, 0.55 ns | 0.21, 0.19 ns | model characterisation |
-| skew between the two stage-1 main sets | 0.002 ps | 0.23 ps | 0.12 ps | 0.01 ps | sine bench |
+| mean tracking lag of the voltage across Cs, 3.75 MHz | 0.19 ns | 1.24 ns | 0.41 ns | 0.09 ns | sine bench |
+| tracking lag at mid-scale, and far from it | 0.29, 0.24 ns | 1.50, 1.25 ns | 0.57, 0.47 ns | 0.17, 0.16 ns | model characterisation |
+| skew between the two stage-1 main sets | 0.02 ps | 0.39 ps | 0.02 ps | 0.02 ps | sine bench |
+| top-plate gate and mean tracking lag, stages 1 and 2 from the extracted layout | | 1.04, 1.33 ns | | | sine bench of `signoff/foupipe_drawn.toml` |
 
 Each code leaves the logic on a rising clk edge, the sixth after the falling edge that sampled its input, so the latency is 5.5 clock cycles (137.5 ns at 40 MHz) plus the clock-to-output delay of the logic. `code` is offset binary, and the redundancy of the 1.5-bit stages is removed by the logic, so the code spans exactly 0 to 255.
 
@@ -109,19 +111,19 @@ Each code leaves the logic on a rising clk edge, the sixth after the falling edg
 |---|---|---|
 | pd rises | `valid` and `code` cleared within gate delays | asynchronous |
 | pd falls | clocks resume on the first whole phase | the bias restarts within 315 ns at every corner |
-| codes within 1 LSB of steady state | 381 ns (tt), 431 ns (ss_cold), 381 ns (ss_hot) and 256 ns (ff_hot) | wake bench, transistors |
+| codes within 1 LSB of steady state | 381 ns (tt), 406 ns (ss_cold), 381 ns (ss_hot) and 256 ns (ff_hot) | wake bench, transistors |
 | `valid` rises | on the 26th rising clk edge after pd falls, 625 to 650 ns | 675 ns at most when the release meets a clk edge |
 
-The flag leaves at least 169 ns of margin over the slowest measured wake. In the wake bench, no code flagged valid lay more than 1 LSB from the steady state at any corner, and `make wake-valid` gave the same with 200 ns of power-down at tt (`doc/logic.md`).
+The flag leaves at least 194 ns of margin over the slowest measured wake, 406 ns at ss_cold plus one cycle for a release elsewhere in the cycle. In the wake bench, no code flagged valid lay more than 1 LSB from the steady state at any corner, and `make wake-valid` gave the same with 200 ns of power-down at tt (`doc/logic.md`).
 
 ## Power and power-down
 
 | quantity | value | corner | source |
 |---|---|---|---|
-| converter, vdda and vddd, 40 MS/s, 32-sample sine | 4.46 mW (4.05 to 4.89 mW over the corners) | tt | sine bench, transistors |
+| converter, vdda and vddd, 40 MS/s, 32-sample sine | 4.49 mW (4.08 to 4.94 mW over the corners) | tt | sine bench, transistors |
 | alignment and data-valid logic, 40 MHz, sine activity | 0.254 mW | typical Liberty corner | OpenROAD flow report |
-| converter with its logic | 4.71 mW, against 6 mW | tt | goal of the sign-off run |
-| vdda in power-down | 9.42 uA, against 20 uA | ff_hot | wake bench, transistors |
+| converter with its logic | 4.75 mW, against 6 mW | tt | goal of the sign-off run |
+| vdda in power-down | 9.36 uA, against 20 uA | ff_hot | wake bench, transistors |
 
 The budget sets 240 uA for each of the 12 amplifiers. In power-down the bias cell shuts every mirror and shunts iref to vss, the clock generator holds every phase low, and the comparators stay in reset, so only leakage remains. pd must be high while the supplies ramp, because the macro has no power-on reset.
 
@@ -131,7 +133,7 @@ ngspice has no periodic noise analysis, and its devices are silent in transient,
 
 ## Layout
 
-Only the stage-1 MDAC (`mdac_cds`) is drawn so far, with Magic from the kit's device generators. Its twelve set capacitors and C1 are 28 units of 75 fF in one common-centroid array inside a ring of dummy units. KLayout DRC gives no error, netgen LVS matches, and the capacitance-only extraction meets its residue row at tt, ss_cold and ff_hot. The core measures 76,827 um2.
+Only the stage-1 MDAC (`mdac_cds`) is drawn so far, with Magic from the kit's device generators. Its twelve set capacitors and C1 are 28 units of 75 fF in one common-centroid array inside a ring of dummy units, and the bootstrap circuits of the master switch sit beside it. KLayout DRC gives no error and netgen LVS matches. The capacitance-only extraction meets the residue row of the core alone with 1.04, 4.21 and 0.69 mV at tt, ss_cold and ff_hot against 8 mV, and the whole converter with stages 1 and 2 from it codes the sine at ss_cold within 2 LSB. The core measures 88,335 um2 and holds 587 extracted devices.
 
 ![Layout of the stage-1 MDAC](mdac_cds_layout.png)
 

@@ -104,19 +104,19 @@ At ss_cold the four samples that missed in the CI run (10, 15, 26 and 31, at mid
 
 ## Results
 
-With the tracking lag, one `signoff sim signoff/foupipe.toml model --corner C -j 1` run at tt and one at ss_cold on the schematics of the current working tree gave:
+In the CI run of commit a11dbe6, with the tracking lag and the bootstrapped master switch of stage 1, the `model` bench gave:
 
-| figure | tt | ss_cold |
-|---|---|---|
-| sndr_db (2.06 MHz) | 47.48 | 42.36 |
-| sndr_nyquist_db (19.91 MHz) | 45.38 | 26.83 |
-| dnl_lsb | 0.17 | 0.15 |
-| `track_lag_ns`, `track_weak_ns` | 0.25, 0.17 | 1.37, 1.08 |
-| `track_width`, V | 0.50 | 0.22 |
-| fit residue, uV rms | 165 | 263 |
-| CPU time of the bench, s | 145 | 143 |
+| figure | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|
+| sndr_db (2.06 MHz) | 47.33 | 47.24 | 47.16 | 47.31 |
+| sndr_nyquist_db (19.91 MHz) | 47.13 | 38.70 | 45.00 | 47.27 |
+| dnl_lsb | 0.17 | 0.16 | 0.22 | 0.20 |
+| `track_lag_ns`, `track_weak_ns` | 0.24, 0.05 | 1.25, 0.26 | 0.47, 0.10 | 0.16, 0.01 |
+| `track_width`, V | 0.50 | 0.22 | 0.29 | 0.50 |
+| fit residue, uV rms | 53 | 118 | 91 | 73 |
+| CPU time of the bench, s | 178 | 185 | 174 | 182 |
 
-At ss_cold the model misses the `sndr` row (42.36 dB against at least 46) and the `sndr_nyquist` row (26.83 dB against at least 44). Both misses come from the weak zone of the input switches. The same parameters with `track_weak_ns` set to 0 gave 46.36 and 47.16 dB at ss_cold, and 47.46 and 47.50 dB at tt. The extra lag of 1.08 ns at mid-scale is 1.6 LSB of error at the steepest point of the 2.06 MHz sine and about 15 LSB at 19.91 MHz, and the distortion grows with frequency. The transistor sine bench runs at 3.75 MHz only, so no transistor run checks the model at 19.91 MHz. The lag is taken as first order in the slope, which holds while the input moves little within one lag (the product of the angular frequency and the lag is 0.3 at 19.91 MHz at ss_cold).
+The `sndr` row is met at every corner. The `sndr_nyquist` stretch row misses at ss_cold (38.70 dB against at least 44), from the weak zone of the input switches that remains. Before the master switch was bootstrapped, the same bench gave 42.36 and 26.83 dB at ss_cold with an extra lag of 1.08 ns at mid-scale (CI run of commit 5069bf7). The extra lag of 0.26 ns now is about 0.4 LSB of error at the steepest point of the 2.06 MHz sine and about 3.6 LSB at 19.91 MHz, and the distortion grows with frequency. The transistor sine bench runs at 3.75 MHz only, so no transistor run checks the model at 19.91 MHz. The lag is taken as first order in the slope, which holds while the input moves little within one lag (the product of the angular frequency and the 1.50 ns lag at mid-scale is 0.19 at 19.91 MHz at ss_cold).
 
 The runs below were made without the tracking lag, on the schematics of the working tree before it was added. One `signoff sim signoff/foupipe.toml model --corner C` run at each corner gave:
 
@@ -143,7 +143,7 @@ The ss_hot and ff_hot runs took 50 and 51 s of CPU time.
 
 An ideal quantizer scores 48.75 dB in the same record, so the model loses about 1.1 dB at tt, mostly to the noise estimate. At ss_cold the code-change term of 3.6 mV takes another dB, the mechanism behind the stage-1 gain error row at that corner.
 
-The planted fault `tests/faults/c1_main_phase.patch` joins the main sets straight to the amplifier inputs, so C1 no longer corrects the main phase. In a patched copy of the project the bench measured a stage-1 gain error of 0.93% and a DAC error of 1.17% at tt, and SNDR fell from 47.61 to 46.51 dB. At ff_hot the same copy gave a gain error of 1.28% and 45.49 dB against 47.37 dB without the fault. The fault therefore fails the `sndr` row at ff_hot but not at tt, because a 1% error in stages 1 and 2 costs an 8-bit converter only about a dB.
+The planted fault `tests/faults/c1_main_phase.patch` joins the main sets straight to the amplifier inputs, so C1 no longer corrects the main phase. In a patched copy of the project the bench measured a stage-1 gain error of 0.93% and a DAC error of 1.17% at tt, and SNDR fell from 47.61 to 46.51 dB. At ff_hot the same copy gave a gain error of 1.28% and 45.49 dB against 47.37 dB without the fault. The fault therefore fails the `sndr` row at ff_hot but not at tt, because a 1% error in stages 1 and 2 costs an 8-bit converter only about a dB. In the CI run of commit a11dbe6 the patched copy gave 46.24, 47.21, 45.76 and 45.24 dB at tt, ss_cold, ss_hot and ff_hot, so the fault fails the `sndr` row at ss_hot and ff_hot, and the sign-off counts it as caught.
 
 A main-set offset difference of 1.35 mV, the worst mismatch sample of the stage-1 offset run, was put into the tt parameters of the run above (`stage1_offset_b` raised by 1.35 mV). The fs/2 tone rose from -91.5 to -62.8 dBFS and SNDR fell from 47.61 to 46.94 dB, so both stay within -60 dBFS and 46 dB.
 

@@ -29,6 +29,7 @@ The master switch carries about half of the level-dependent lag and the input sw
 - Each half of the master switch got an NMOS in parallel with its transmission gate, whose gate the booster `master_boost` holds about a supply above the input while the switch is on. A MOS capacitor is charged to vddd while the switch is off and stacked on the input while it is on, in the manner of the bootstrapped switch of Abo and Gray ("A 1.5-V, 10-bit, 14.3-MS/s CMOS Pipeline Analog-to-Digital Converter", IEEE Journal of Solid-State Circuits, 1999). The held nodes then lag the input by 0.1 ns at every level.
 - A new port `boost` enables the boosters. Stage 1 ties it high. Stage 2 ties it low, because its master is on all the time and samples settled residues.
 - The input switches of every set are twice as wide (12u NMOS, 24u PMOS), and the buffers that drive them too.
+- The wider input switches cost phase margin in the stage-2 predictive loop: the least margin at ss_cold fell from 23.3 to 21.7 deg (`loop`, one `signoff sim` run with the input switches and their buffers at their old size against the CI run of commit a11dbe6). That row was already missed and stays in `signoff/pending`.
 - The layout draws the boosters beside the master switches and puts less wiring on the bottom plates (64 to 75 fF), C1 and the amplifier inputs.
 
 ## Layout
@@ -37,7 +38,7 @@ The first drawing of the boosters met the residue row of `mdac_cds` at ss_cold w
 - The `early_b_buf` riser crossed set A's top-plate switches and put 0.54 fF on `top_a_p` but 0.07 fF on `top_a_n`. It rises as set A starts to amplify, which shifted set A by about 3 mV. The phases of the switches below the array now run on trunks.
 - C1's bottom plates coupled 6 to 7 fF to set B's top plates through parallel Metal2 stubs. At the end of set B's amplify phase its code-0 switch closes for about 0.7 ns, because the bench's `lo` rises before the buffered feedback phase falls at ss_cold, and the kick on set B's plates reached set A's summing node through C1. The C1 and amplifier-input stubs of the plate switches now rise on Metal4 and keep clear of other nets, and that coupling is about 1.4 fF.
 
-The row now gives 1.04, 4.21 and 0.69 mV at tt, ss_cold and ff_hot, and moving the switches below the array by 3 um either way moved the ss_cold figure by less than 0.2 mV (on the drawing before the parallel master NMOS). What remains at ss_cold is the slow settling of a code-0 residue through about 70 fF of wiring on the Cf bottom plates, which the schematic does not have. Without mismatch, `mdac1_offset` on the drawn core gives 0.35 mV at tt (set A; 0.12 mV for set B), and over the 30 mismatch samples at most 1.98 mV with set differences up to 1.15 mV, from a scratch configuration with a layout key (`signoff sim ... mdac1_offset --corner tt --samples 30`, 9.0 min on six threads).
+The row now gives 1.04, 4.21 and 0.69 mV at tt, ss_cold and ff_hot, and moving the switches below the array by 3 um either way moved the ss_cold figure by less than 0.2 mV (on the drawing before the parallel master NMOS). What remains at ss_cold is the slow settling of a code-0 residue through about 70 fF of wiring on the Cf bottom plates, which the schematic does not have. Without mismatch, `mdac1_offset` on the drawn core gives 0.35 mV at tt (set A; 0.12 mV for set B), and over the 30 mismatch samples at most 1.98 mV with set differences up to 1.15 mV, from a scratch configuration with a layout key on the drawn core of commit a11dbe6 (`signoff sim ... mdac1_offset --corner tt --samples 0 -j 1`, 2.3 min, and `--samples 30 -j 6`, 12.3 min, on the clean clone of that commit after its CI run).
 
 ## Booster stress
 
@@ -83,5 +84,6 @@ Each run is `signoff run signoff/foupipe_drawn.toml` (the sine at ss_cold, one n
 | first drawn booster, its gate on the master NMOS itself, stage 2's booster on | no figure: the operating point failed | | 1.3 min |
 | as landed, on the layout before the summing nets were moved off the set-B plates | 2 LSB | 1.33 ns | 22.3 min |
 | as landed | 2 LSB | 1.33 ns | 16.7 min |
+| as landed, in the CI run of commit a11dbe6, eight other runs beside it | 2 LSB | 1.33 ns | 23.7 min |
 
 The drawn core costs the whole-converter sine little CPU time: 16.7 min here, against 16.4 min for the same bench on the schematics with an earlier form of the fix (the booster on the master NMOS itself, 1 LSB, lag 1.25 ns). The drawn core of this landing holds 587 extracted devices and 3,995 fF of wiring in 88,335 um2. Its own residue row gave 1.04, 4.21 and 0.69 mV at tt, ss_cold and ff_hot (`signoff run signoff/mdac_cds.toml`, 2.4 min on two threads).

@@ -34,12 +34,12 @@ The technique follows J. Li and U.-K. Moon, "A 1.8-V 67-mW 10-bit 100-MS/s Pipel
 
 ## Results
 
-All figures come from one `.ci/run` on a clean clone of commit a11dbe6 (23 December 2026), which ran `signoff run` on `signoff/foupipe.toml` (SIGNOFF OPEN), `signoff/foupipe_drawn.toml` (SIGNOFF PASS) and `signoff/mdac_cds.toml` (SIGNOFF PASS). The transistor rows of `signoff/foupipe.toml` ran on schematics with estimated wire loads. The SNDR and DNL rows come from the real-number model, with parameters fitted to block simulations at the same corner. The stage-1 MDAC is drawn: the sine row of `signoff/foupipe_drawn.toml` runs the whole converter with stages 1 and 2 from its extracted layout, and the residue row of `signoff/mdac_cds.toml` runs the extracted core alone (see Layout below). `doc/datasheet.md` has the same run as a datasheet.
+All figures come from one `.ci/run` on a clean clone of commit a11dbe6 (23 December 2026), which ran `signoff run` on `signoff/foupipe.toml` (SIGNOFF OPEN), `signoff/foupipe_drawn.toml` (SIGNOFF PASS) and `signoff/mdac_cds.toml` (SIGNOFF PASS). The transistor rows of `signoff/foupipe.toml` ran on schematics with estimated wire loads. The SNDR and DNL rows come from the real-number model, with parameters fitted to block simulations at the same corner. The stage-1 MDAC is drawn: the sine row of `signoff/foupipe_drawn.toml` runs the whole converter with stages 1 and 2 from its extracted layout, and the residue row of `signoff/mdac_cds.toml` runs the extracted core alone (see Layout below). `doc/datasheet.md` has the same run as a datasheet. The one figure from outside that run, the offset on the extracted layout, comes from `signoff sim` runs of `mdac1_offset` on the clean clone of the same commit with a scratch configuration that takes `mdac_cds` from its layout (`doc/failures/sine_drawn_tracking.md`).
 
 | figure | limit | result | corner | status |
 |---|---|---|---|---|
-| stage-1 residue gain error | at most 0.4% | 1.83% (0.25% tt, 0.39% ss_hot, 0.29% ff_hot) | ss_cold | missed, pending |
-| stage-1 offset after CDS, 30 samples | at most 3 mV | 1.48 mV | tt | met on the schematic |
+| stage-1 residue gain error, from the extracted layout | at most 0.4% | 1.83% (0.25% tt, 0.39% ss_hot, 0.29% ff_hot) on the schematic | ss_cold | missed, pending |
+| stage-1 offset after CDS, 30 samples, from the extracted layout | at most 3 mV | 1.48 mV on the schematic; 1.98 mV on the extracted layout in a run outside CI | tt | not signed off: CI runs it on the schematic, pending (`mdac_cds_layout`) |
 | comparator threshold error, 30 samples | at most 50 mV | 17.75 mV | tt | met |
 | comparator threshold error without mismatch (project row) | at most 10 mV | 0.75 mV | ss_hot | met |
 | sine code error after gain and offset fit | at most 2 LSB | 1 LSB | tt | met |

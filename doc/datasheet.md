@@ -84,6 +84,8 @@ Figures of the CI run of commit a11dbe6.
 | power of the alignment and data-valid logic at 40 MHz from the flow's final report, inputs toggling as in the 32-sample sine | 0.254 | 0.254 | 0.254 | mW |  | tt | logic | measured (stretch) |
 <!-- END TABLE -->
 
+Note on the table: the two stage-1 rows that read "from the extracted layout", the residue gain error and the offset after CDS, were run on the schematic, so neither is signed off as the specification asks, whatever its status; see the last paragraph of this section.
+
 foupipe is not signed off. Three binding rows are still missed, and each stands in `signoff/pending` with its reason:
 - The stage-1 residue gain error is 1.83% at ss_cold against 0.4% (0.25% at tt, 0.39% at ss_hot, 0.29% at ff_hot). The figure is set by the first sample after the bench's flush at zero input, whose error follows the state that the stage starts from; every other sample lies within 3.3 mV.
 - The phase margin of the stage-2 predictive loop is 21.7 deg at ss_cold and 58.4 deg at ss_hot against 60 deg, because the transmission gates inside the loops have little overdrive near mid-rail there.
@@ -91,7 +93,7 @@ foupipe is not signed off. Three binding rows are still missed, and each stands 
 
 The sine row also runs on the drawn core: `signoff run signoff/foupipe_drawn.toml` runs the sine bench at ss_cold on the whole converter with stages 1 and 2 from the extracted layout of the stage-1 MDAC and every other cell on its schematic. In the same CI run it gave 2 LSB against 3 LSB. That row is not in the table above, which comes from `signoff/foupipe.toml`.
 
-Both stage-1 rows that the specification takes from the extracted layout still come from the schematic with estimated wire loads. The drawn core meets its own residue row (see Layout), but its p and n halves are not mirror images yet, so its offset without mismatch is 3.28 mV at tt.
+Two further rows are not signed off. The specification takes the stage-1 residue gain error and the stage-1 offset after CDS from the extracted layout, but the converter's configuration still runs both on the schematic with estimated wire loads, and each stands in `signoff/pending` (`mdac_cds_layout`) for that reason. The offset row gives 1.48 mV on the schematic against 3 mV. On the extracted core of the same commit, `mdac1_offset` gave 0.35 mV at tt without mismatch and 1.98 mV at most over the 30 samples, in two runs outside CI (`doc/failures/sine_drawn_tracking.md`); the residue gain error has not been run on the extracted core.
 
 ## Timing
 
